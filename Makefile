@@ -1,0 +1,59 @@
+# ============================================================================
+# Makefile    Build, run and test the lucsac read column
+# ============================================================================
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := lucsac_bitcell lucsac_colpre lucsac_header lucsac_core lucsac_ctrl
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/lucsac.toml
+
+.PHONY: all netlists rtl run test pytest signoff clean
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+spice/lucsac_array.sp: scripts/gen_array.py
+	python3 $< > $@
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+
+rtl: build/cal.vvp
+
+build/cal.vvp: rtl/lucsac_cal.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+run: all
+	signoff sim $(CONFIG) system --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all pytest signoff
+
+clean:
+	rm -rf build
