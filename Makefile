@@ -3,7 +3,7 @@
 # ============================================================================
 
 export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lucsac_bitcell lucsac_colpre lucsac_header lucsac_core lucsac_ctrl
@@ -11,8 +11,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lucsac.toml
 
 .PHONY: all netlists rtl run test pytest signoff clean
+.DELETE_ON_ERROR:
 
-all: netlists rtl
+GENERATED := spice/lucsac_array.sp benches/system_stimulus.sp \
+             benches/column_ic.sp benches/array_ic.sp
+
+all: netlists rtl $(GENERATED)
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -26,9 +30,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
+	@! grep -q 'IS MISSING' $@ || { echo "$@: symbol missing"; rm -f $@; exit 1; }
 
 spice/lucsac_array.sp: scripts/gen_array.py
 	python3 $< > $@
+
+# ----------------------------------------------------------------------------
+# Generated bench parts
+# ----------------------------------------------------------------------------
+
+benches/system_stimulus.sp: scripts/gen_system.py lucsac/sequence.py
+	python3 $< > $@
+
+benches/column_ic.sp: scripts/gen_ic.py
+	python3 $< xcol.xarray > $@
+
+benches/array_ic.sp: scripts/gen_ic.py
+	python3 $< xarray > $@
 
 # ----------------------------------------------------------------------------
 # Calibration logic
@@ -36,9 +54,10 @@ spice/lucsac_array.sp: scripts/gen_array.py
 
 rtl: build/cal.vvp
 
+# d_cosim takes the first root module as the logic, so name it
 build/cal.vvp: rtl/lucsac_cal.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -s lucsac_cal -o $@ $<
 
 # ----------------------------------------------------------------------------
 # Runs

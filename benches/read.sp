@@ -1,0 +1,164 @@
+* lucsac read testbench: read time, 30 mV split and energy of a 1 and a 0
+* ============================================================================
+* read.sp    Read time, split and energy of the whole column
+* ============================================================================
+
+.include $ROOT/spice/lucsac_array.sp
+.include $ROOT/spice/lucsac_column.sp
+.include $ROOT/benches/drivers.sp
+
+.param tclk=4n
+.param tsae1={2*tclk-0.3n}
+.param tsae2={3*tclk-0.3n}
+.csparam tclk={tclk}
+.csparam vdd_run={vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vdda   vdda   0 {vdd}
+vddp   vddp   0 {vdd}
+vddl   vddl   0 {vdd}
+vbench vbench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+* cycle 0 precharges, cycle 1 reads row 1 (a 1), cycle 2 reads row 0 (a 0),
+* and cycle 3 precharges after the second read
+vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+20p} 0 {1.5*tclk+50p} {vdd}
++                  {tsae1+100p} {vdd} {tsae1+130p} 0)
+vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+20p} 0 {2.5*tclk+50p} {vdd}
++                  {tsae2+100p} {vdd} {tsae2+130p} 0)
+vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {vdd} {2*tclk} {vdd} {2*tclk+30p} 0
++                  {tsae2} 0 {tsae2+30p} {vdd} {3*tclk} {vdd} {3*tclk+30p} 0)
+vlow low_src 0 0
+
+xdclk clk_src clk  vbench 0 bench_drive
+xdwl0 wl0_src wl0  vbench 0 bench_drive
+xdwl1 wl1_src wl1  vbench 0 bench_drive
+xdsae sae_src sae  vbench 0 bench_drive
+xdlow low_src low  vbench 0 bench_drive
+
+* ----------------------------------------------------------------------------
+* Column, untrimmed, awake
+* ----------------------------------------------------------------------------
+
+xcol wl0 wl1 low low low low low low low low low low low low low low
++ clk sae low low low low low low
++ low low low low low low low low
++ dout dout_l vdda vddp vddl 0 lucsac_column
+
+.include $ROOT/benches/column_ic.sp
+.ic v(dout)=0
+
+.save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c)
++ v(xcol.sae_i) i(vdda) i(vddp)
+
+* ----------------------------------------------------------------------------
+* Passes
+* ----------------------------------------------------------------------------
+
+* Pass 1 fires late and finds when each split reaches 30 mV. Later passes
+* move SAE until the split frozen at the firing, taken as SAE_I reaches a
+* fifth of vdd with the isolation gates already off, is 30 mV.
+.control
+set num_threads=1
+let stop = 4*tclk
+set supply = $&vdd_run
+let fire = vdd_run/5
+set fire = $&fire
+let start = 1.5*tclk
+set start1 = $&start
+let start = 2.5*tclk
+set start2 = $&start
+set stop = $&stop
+
+tran 2p $stop
+let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+meas tran t30_one when split=0.03 rise=1 from=$start1
+meas tran t20_one when split=0.02 rise=1 from=$start1
+meas tran t40_one when split=0.04 rise=1 from=$start1
+meas tran t30_zero when split=-0.03 fall=1 from=$start2
+meas tran t20_zero when split=-0.02 fall=1 from=$start2
+meas tran t40_zero when split=-0.04 fall=1 from=$start2
+let value = 0.02/(t40_one - t20_one)
+set rate_one = $&value
+let value = 0.02/(t40_zero - t20_zero)
+set rate_zero = $&value
+let value = t30_one - 80p
+set sae_one = $&value
+let value = t30_zero - 80p
+set sae_zero = $&value
+
+repeat 3
+  alterparam tsae1 = $sae_one
+  alterparam tsae2 = $sae_zero
+  reset
+  tran 2p $stop
+  let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+  meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
+  meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
+  meas tran split_one find split at=$&fire_one
+  meas tran split_zero find split at=$&fire_zero
+  let value = $sae_one + (0.03 - split_one)/$rate_one
+  set sae_one = $&value
+  let value = $sae_zero + (0.03 + split_zero)/$rate_zero
+  set sae_zero = $&value
+end
+
+* last pass: timing, levels and energy
+let half = $supply/2
+let end1 = 2*tclk - 0.1n
+let end2 = 3*tclk - 0.1n
+let stop1 = 2.5*tclk
+let stop2 = 3.5*tclk
+meas tran wl_one when v(wl1)=$&half rise=1
+meas tran dout_one when v(dout)=$&half rise=1 from=$start1
+meas tran wl_zero when v(wl0)=$&half rise=1
+meas tran dout_zero when v(dout)=$&half fall=1 from=$start2
+meas tran level_one find v(dout) at=$&end1
+meas tran level_zero find v(dout) at=$&end2
+meas tran charge_a_one integ i(vdda) from=$start1 to=$&stop1
+meas tran charge_p_one integ i(vddp) from=$start1 to=$&stop1
+meas tran charge_a_zero integ i(vdda) from=$start2 to=$&stop2
+meas tran charge_p_zero integ i(vddp) from=$start2 to=$&stop2
+
+if level_one < 1.6*half or level_zero > 0.4*half
+  echo "read: wrong data, $&level_one V after the 1 read, $&level_zero V after the 0 read"
+  quit 1
+end
+let time_one = (dout_one - wl_one)*1e9
+let time_zero = (dout_zero - wl_zero)*1e9
+let energy_a_one = -charge_a_one*$supply*1e15
+let energy_p_one = -charge_p_one*$supply*1e15
+let energy_a_zero = -charge_a_zero*$supply*1e15
+let energy_p_zero = -charge_p_zero*$supply*1e15
+let energy_one = energy_a_one + energy_p_one
+let energy_zero = energy_a_zero + energy_p_zero
+let split_one_mv = split_one*1e3
+let split_zero_mv = -split_zero*1e3
+echo "read one: $&time_one ns, split $&split_one_mv mV, $&energy_a_one fJ VDDA, $&energy_p_one fJ VDDP"
+echo "read zero: $&time_zero ns, split $&split_zero_mv mV, $&energy_a_zero fJ VDDA, $&energy_p_zero fJ VDDP"
+let read_time = time_one
+if time_zero > time_one
+  let read_time = time_zero
+end
+let split_min = split_one_mv
+if split_zero_mv < split_one_mv
+  let split_min = split_zero_mv
+end
+let energy = energy_one
+if energy_zero > energy_one
+  let energy = energy_zero
+end
+echo "read_time_ns = $&read_time"
+echo "split_mv = $&split_min"
+echo "read_energy_fj = $&energy"
+rusage time
+.endc
+
+.end

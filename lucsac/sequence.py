@@ -1,0 +1,73 @@
+# ============================================================================
+# sequence.py    Cycle schedule of the system testbench
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+# wake cycle of the first read; the logic needs 2 synchroniser, 8 wait and
+# 15 firing cycles, and CAL_DONE is high from the edge that ends the last
+FIRST_READ = 26
+
+ROWS = 16
+WRITE_CYCLES = ROWS
+SLEEP_CYCLES = 4
+
+# readback: all of column 0, then four cells of column 1
+READBACK = [(row, 0) for row in range(ROWS)] + [(row, 1) for row in range(4)]
+
+
+def checkerboard(row, column):
+    return (row + column) % 2
+
+
+@dataclass
+class Cycle:
+    kind: str                   # idle, write, read
+    row: int = 0
+    column: int = 0
+    data: int = 0
+
+
+@dataclass
+class Schedule:
+    name: str
+    cycles: list = field(default_factory=list)
+    reset_low_until: int = 0    # RST_N rises at the start of this cycle
+    pd_from: int = 0            # PD rises early in this cycle
+    pd_until: int = 0           # PD falls early in this cycle: wake cycle 0
+
+    def read_cycles(self):
+        return [(index, cycle) for index, cycle in enumerate(self.cycles)
+                if cycle.kind == "read"]
+
+
+def _readback(schedule):
+    while len(schedule.cycles) < schedule.pd_until + FIRST_READ:
+        schedule.cycles.append(Cycle("idle"))
+    for row, column in READBACK:
+        schedule.cycles.append(Cycle("read", row, column,
+                                     checkerboard(row, column)))
+    schedule.cycles.append(Cycle("idle"))
+    return schedule
+
+
+def written():
+    """Write column 0, power down, wake and read back."""
+    schedule = Schedule("written")
+    schedule.cycles = [Cycle("idle"), Cycle("idle")]
+    for row in range(ROWS):
+        schedule.cycles.append(Cycle("write", row, 0, checkerboard(row, 0)))
+    schedule.pd_from = len(schedule.cycles)
+    schedule.pd_until = schedule.pd_from + SLEEP_CYCLES
+    schedule.reset_low_until = schedule.pd_from + 2
+    return _readback(schedule)
+
+
+def long_sleep():
+    """Wake from a collapsed rail with the written data held in the cells."""
+    schedule = Schedule("sleep")
+    schedule.cycles = [Cycle("idle")]
+    schedule.pd_from = 0
+    schedule.pd_until = 1
+    schedule.reset_low_until = 0
+    return _readback(schedule)

@@ -1,0 +1,107 @@
+# ============================================================================
+# system.py    Errors and wake cycles of the system testbench
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from lucsac import sequence
+from lucsac.measure import MeasureError, level_bits, read_table
+
+COLUMNS = ["dout_l", "cal_done", "vvdd",
+           "trim_t0", "trim_t1", "trim_t2", "trim_t3",
+           "trim_c0", "trim_c1", "trim_c2", "trim_c3"]
+
+# a read is failed once the wake has taken this long
+NO_WAKE = 1000
+
+
+def read_parameters(path):
+    """tclk and vdd as the deck printed them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no parameter file {path}") from error
+    values = {}
+    for name in ("tclk", "vdd_run"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not match:
+            raise MeasureError(f"{path} has no {name}")
+        values[name] = float(match.group(1))
+    return values["tclk"], values["vdd_run"]
+
+
+def signed_code(levels):
+    """Trim code from the ten logic outputs, + on the T side."""
+    if any(bit is None for bit in levels):
+        raise MeasureError("a trim output has no valid level")
+    true_side = sum(bit << k for k, bit in enumerate(levels[:4]))
+    complement = sum(bit << k for k, bit in enumerate(levels[4:]))
+    if true_side and complement:
+        raise MeasureError("both trim sides are on")
+    return true_side - complement
+
+
+def analyse(table, schedule, tclk, vdd):
+    """Read errors, wake cycles and final code of one case."""
+    time = table["time"]
+    reads = schedule.read_cycles()
+    if not reads:
+        raise MeasureError(f"schedule {schedule.name} has no read")
+
+    # DOUT holds through the next precharge, so it is sampled there
+    samples = [(index + 1) * tclk + tclk / 4 for index, _ in reads]
+    bits = level_bits(time, table["dout_l"], samples, vdd)
+    errors = sum(1 for bit, (_, cycle) in zip(bits, reads) if bit != cycle.data)
+
+    first_index, first_cycle = reads[0]
+    ready = level_bits(time, table["cal_done"], [first_index * tclk], vdd)[0]
+    if ready != 1:
+        errors += 1
+    first_correct = ready == 1 and bits[0] == first_cycle.data
+    wake = first_index + 1 - schedule.pd_until if first_correct else NO_WAKE
+
+    trims = [table[name] for name in COLUMNS[3:]]
+    final = time[-1]
+    code = signed_code([level_bits(time, trim, [final], vdd)[0] for trim in trims])
+    return errors, wake, code
+
+
+def analysis_seconds(log):
+    """Analysis CPU time that ngspice reported for each transient."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"no log {log}") from error
+    times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not times:
+        raise MeasureError(f"{log} reports no analysis time")
+    return sum(float(value) for value in times)
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        tclk, vdd = read_parameters(run / "system_params.txt")
+        results = []
+        for schedule in (sequence.written(), sequence.long_sleep()):
+            table = read_table(run / f"system_{schedule.name}.txt", COLUMNS)
+            results.append(analyse(table, schedule, tclk, vdd))
+        cpu = analysis_seconds(run / "run.log")
+    except MeasureError as error:
+        print(f"system: {error}", file=sys.stderr)
+        return 1
+
+    for schedule, (errors, wake, code) in zip(("written", "sleep"), results):
+        print(f"case {schedule}: {errors} errors, wake {wake} cycles, code {code}")
+    print(f"errors = {sum(result[0] for result in results)}")
+    print(f"wake_cycles = {max(result[1] for result in results)}")
+    print(f"code = {results[0][2]}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
