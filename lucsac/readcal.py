@@ -9,9 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from lucsac import ROOT, cal_cosim_netlist, logic_failed
+
 DECK = ROOT / "benches" / "readcal.sp"
-COSIM = ROOT / "spice" / "lucsac_cal_cosim.sp"
 
 RESULT = re.compile(r"^readcal result: errors (\S+) code (\S+) split_mv (\S+) "
                     r"wrong_side_errors (\S+)\s*$", re.M)
@@ -25,7 +25,7 @@ def write_deck(run):
     """Deck for this corner and sample: models, cells, logic, template."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    (run / "cal_cosim.sp").write_text(with_root(COSIM.read_text()))
+    (run / "cal_cosim.sp").write_text(cal_cosim_netlist(run))
     template = with_root(DECK.read_text())
     title, body = template.split("\n", 1)
     deck = "\n".join([title,
@@ -56,6 +56,10 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     if status != 0:
         print(f"readcal: ngspice exited {status}; see {run / 'readcal.log'}", file=sys.stderr)
+        return 1
+    failure = logic_failed(text)
+    if failure:
+        print(f"readcal: {failure}; see {run / 'readcal.log'}", file=sys.stderr)
         return 1
     try:
         errors, code, split, wrong = parse(text)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 # wake cycle of the first read; the logic needs 2 synchroniser, 8 wait and
 # 15 firing cycles, and CAL_DONE is high from the edge that ends the last
-FIRST_READ = 26
+FIRST_READ = 25
 
 ROWS = 16
 WRITE_CYCLES = ROWS

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from lucsac import sequence
+from lucsac import logic_failed, sequence
 from lucsac.measure import MeasureError, level_bits, read_table
 
 COLUMNS = ["dout_l", "cal_done", "vvdd",
@@ -57,7 +57,7 @@ def analyse(table, schedule, tclk, vdd):
     errors = sum(1 for bit, (_, cycle) in zip(bits, reads) if bit != cycle.data)
 
     first_index, first_cycle = reads[0]
-    ready = level_bits(time, table["cal_done"], [first_index * tclk], vdd)[0]
+    ready = level_bits(time, table["cal_done"], [first_index * tclk + tclk / 4], vdd)[0]
     if ready != 1:
         errors += 1
     first_correct = ready == 1 and bits[0] == first_cycle.data
@@ -75,6 +75,9 @@ def analysis_seconds(log):
         text = Path(log).read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"no log {log}") from error
+    failure = logic_failed(text)
+    if failure:
+        raise MeasureError(f"the logic did not run: {failure}")
     times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not times:
         raise MeasureError(f"{log} reports no analysis time")

@@ -1,0 +1,130 @@
+=========================
+lucsac design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case
+by hand calculation, and the plan was fixed before the first circuit. The
+table gives the failing case, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A trim leg in parallel with the input nFET scales with the firing
+       overdrive (0.49 V at ss_cold, 0.95 V at ff_hot) while threshold
+       offset does not, so 15 steps sized at one corner miss 4 sigma or
+       leave 5 to 6.5 mV at another. Short input devices push sigma to
+       11 to 14 mV.
+     - high
+     - Input L of 0.26 um or more for 8 mV sigma, a tail that limits the
+       firing current, long-channel trim switches that set the unit current,
+       and a step budget of 2.2 to 3.5 mV at every corner. A fifth trim bit
+       is rejected, because the sign and four binary devices are fixed.
+     - offset bench (pre_offset_mv, trim_step_mv), row residual_offset
+   * - DR2
+     - With SAE at the pin when the bitlines differ by 30 mV, the latch can
+       see 150 to 300 mV at tt, or only 3 to 7 mV at ss_cold and fs_hot.
+     - high
+     - The split is taken at the latch nodes and SAE is timed for it in a
+       second pass. The wrong-side full-scale read must fail. The model
+       carries the bitline-to-latch RC.
+     - read and readcal benches, rows read_time and read_errors_calibrated
+   * - DR3
+     - Calibration sees other charge injection, latch load and kick-back
+       than a read, which differ per column.
+     - medium
+     - The read leg switches while CLK is high, calibration is a dummy read
+       through the selected column, ISO turns off before SAE_I fires, and
+       the residual is taken through the same sequence on all four columns.
+     - offset bench, worst of four columns
+   * - DR4
+     - At ff_hot the array feeds up to 0.6 uA through the bitlines into the
+       collapsed periphery, which a VDDP ammeter never sees.
+     - high
+     - The power-down current adds the net bitline current to VDDP. Bitline
+       PMOS n-wells sit on VDDP, PCB_N and RSEL_N are held at VDDP by
+       sg13_hv stages, and VVDD is clamped.
+     - powerdown bench, row powerdown_current
+   * - DR5
+     - VVDD leaks down by less than 0.1 mV per us, so no bench ever wakes
+       the header from a collapsed rail.
+     - high
+     - An sg13_hv clamp collapses VVDD, N_WAKE is 8, and the wake is also
+       run from initial conditions with the rail and sense nodes at 0 V.
+     - system bench, long-sleep case
+   * - DR6
+     - A fixed schedule prints the same wake count whatever the column does,
+       and at 500 MHz and ss_cold decisions can go stale unseen.
+     - medium
+     - wake_cycles counts to the end of the first read that returns the
+       written data, or prints 1000.
+     - system bench at 4.0 and 2.0 ns
+   * - DR7
+     - The planned sample counts need 45 to 70 minutes of CI.
+     - medium
+     - Column 0 is written and the neighbours hold data from initial
+       conditions, every bench prints its CPU seconds, and faults aim at
+       rows without samples.
+     - CI log, cpu_s figures
+   * - DR8
+     - Latch, trim legs, PCB_N, control lines and the output stage add 62 to
+       115 fJ to the bitlines, against a 150 fJ limit.
+     - medium
+     - The wordline falls 50 ps after ISO, RSEL_N stays low between reads of
+       one column, and the energy bench reports each supply.
+     - energy bench, row read_energy
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised five more cases.
+They were checked as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - R1
+     - Only the system bench joins the logic to the transistors, and it has
+       no mismatch, so a broken TRIM_C path still passes every row.
+     - The offset bench runs the logic in the loop on the core with its
+       mismatch draw. A system run with fixed offsets is still open.
+     - offset bench; listed in signoff/pending
+   * - R2
+     - The split is read while the isolation gates still conduct, so the
+       latch may decide on more than 30 mV.
+     - The split is taken when SAE_I reaches a fifth of vdd, after ISO has
+       turned the isolation gates off, and SAE is moved until that value is
+       30 mV.
+     - read and readcal benches
+   * - R3
+     - A power-down with the clock stopped, or shorter than a cycle, leaves
+       CAL_DONE high and skips the calibration.
+     - PD clears the calibration state and CAL_DONE without a clock, and its
+       release passes a two-flop synchroniser.
+     - logic scratch run with the clock stopped; a logic bench case is
+       listed in signoff/pending
+   * - R4
+     - The calibration logic stays on VDDL in power-down and its leakage is
+       not counted.
+     - Open: the logic is not yet behind a header, and its transistor
+       leakage is not in periphery_na.
+     - listed in signoff/pending
+   * - R5
+     - No check holds the trim range to four sigma of the pre-trim offset.
+     - Open: the range check needs a larger recorded sample per corner.
+     - listed in signoff/pending
