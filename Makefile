@@ -14,7 +14,8 @@ CONFIG   := signoff/lucsac.toml
 .DELETE_ON_ERROR:
 
 GENERATED := spice/lucsac_array.sp benches/system_stimulus.sp \
-             benches/column_ic.sp benches/array_ic.sp
+             benches/column_ic.sp benches/array_ic.sp \
+             xschem/lucsac_core.sch xschem/lucsac_ctrl.sch
 
 all: netlists rtl $(GENERATED)
 
@@ -35,6 +36,9 @@ build/xschem/%.spice: xschem/%.sch
 spice/lucsac_array.sp: scripts/gen_array.py
 	python3 $< > $@
 
+xschem/lucsac_core.sch xschem/lucsac_ctrl.sch &: scripts/gen_leaf.py
+	python3 $< xschem
+
 # ----------------------------------------------------------------------------
 # Generated bench parts
 # ----------------------------------------------------------------------------
@@ -52,12 +56,21 @@ benches/array_ic.sp: scripts/gen_ic.py
 # Calibration logic
 # ----------------------------------------------------------------------------
 
-rtl: build/cal.vvp
+rtl: build/cal.vvp build/cal_vl/lucsac_cal_vl.so
 
-# d_cosim takes the first root module as the logic, so name it
+# Icarus build, for the logic tests
 build/cal.vvp: rtl/lucsac_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s lucsac_cal -o $@ $<
+
+# d_cosim runs the Verilator build, because an Icarus simulation can run
+# only once in an ngspice process and the benches reset between transients
+build/cal_vl/lucsac_cal_vl.so: rtl/lucsac_cal_vl.v rtl/lucsac_cal.sv
+	@rm -rf build/cal_vl && mkdir -p build/cal_vl
+	cd build/cal_vl && ngspice vlnggen -- --top-module lucsac_cal_vl \
+	    $(CURDIR)/rtl/lucsac_cal_vl.v $(CURDIR)/rtl/lucsac_cal.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cal_vl/vlnggen.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Runs

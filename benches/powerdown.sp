@@ -90,7 +90,7 @@ set num_threads=1
 let stop = tpd + tsleep + 100n
 let from = tpd + tsleep
 let settled = tpd + 50n
-tran 20p $&stop
+tran 20p $&stop 0 5n
 let bitlines = i(vmt0)+i(vmt1)+i(vmt2)+i(vmt3)+i(vmc0)+i(vmc1)+i(vmc2)+i(vmc3)
 meas tran supply_p avg i(vddp) from=$&from to=$&stop
 meas tran into_periphery avg bitlines from=$&from to=$&stop

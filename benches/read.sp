@@ -29,10 +29,10 @@ vbench vbench 0 {vdd}
 * cycle 0 precharges, cycle 1 reads row 1 (a 1), cycle 2 reads row 0 (a 0),
 * and cycle 3 precharges after the second read
 vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
-vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+20p} 0 {1.5*tclk+50p} {vdd}
-+                  {tsae1+100p} {vdd} {tsae1+130p} 0)
-vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+20p} 0 {2.5*tclk+50p} {vdd}
-+                  {tsae2+100p} {vdd} {tsae2+130p} 0)
+vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {vdd}
++                  {tsae1+150p} {vdd} {tsae1+180p} 0)
+vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {vdd}
++                  {tsae2+150p} {vdd} {tsae2+180p} 0)
 vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {vdd} {2*tclk} {vdd} {2*tclk+30p} 0
 +                  {tsae2} 0 {tsae2+30p} {vdd} {3*tclk} {vdd} {3*tclk+30p} 0)
 vlow low_src 0 0
@@ -53,7 +53,7 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 + dout dout_l vdda vddp vddl 0 lucsac_column
 
 .include $ROOT/benches/column_ic.sp
-.ic v(dout)=0
+.ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c)
 + v(xcol.sae_i) i(vdda) i(vddp)
@@ -77,7 +77,8 @@ let start = 2.5*tclk
 set start2 = $&start
 set stop = $&stop
 
-tran 2p $stop
+tran 2p $stop 0 20p
+rusage time
 let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
 meas tran t30_one when split=0.03 rise=1 from=$start1
 meas tran t20_one when split=0.02 rise=1 from=$start1
@@ -89,21 +90,41 @@ let value = 0.02/(t40_one - t20_one)
 set rate_one = $&value
 let value = 0.02/(t40_zero - t20_zero)
 set rate_zero = $&value
-let value = t30_one - 80p
+let value = t30_one - 180p
 set sae_one = $&value
-let value = t30_zero - 80p
+let value = t30_zero - 180p
 set sae_zero = $&value
 
+set passes = 0
 repeat 3
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
-  tran 2p $stop
+  tran 2p $stop 0 20p
+  rusage time
   let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
   meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
   meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
   meas tran split_one find split at=$&fire_one
   meas tran split_zero find split at=$&fire_zero
+
+  * secant on the frozen split once two passes exist
+  if $passes > 0
+    let slope = (split_one - $past_split_one)/($sae_one - $past_one)
+    if slope > 0.1*$rate_one
+      set rate_one = $&slope
+    end
+    let slope = ($past_split_zero - split_zero)/($sae_zero - $past_zero)
+    if slope > 0.1*$rate_zero
+      set rate_zero = $&slope
+    end
+  end
+  let value = $passes + 1
+  set passes = $&value
+  set past_one = $sae_one
+  set past_zero = $sae_zero
+  set past_split_one = $&split_one
+  set past_split_zero = $&split_zero
   let value = $sae_one + (0.03 - split_one)/$rate_one
   set sae_one = $&value
   let value = $sae_zero + (0.03 + split_zero)/$rate_zero
@@ -158,7 +179,7 @@ end
 echo "read_time_ns = $&read_time"
 echo "split_mv = $&split_min"
 echo "read_energy_fj = $&energy"
-rusage time
+
 .endc
 
 .end

@@ -38,10 +38,10 @@ vbench vbench 0 {vdd}
 * the pins, and cycles 1 and 2 read row 1 (a 1) and row 0 (a 0).
 vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
 vrst rst_src 0 pwl(0 0 {tclk/2} 0 {tclk/2+30p} {calibrating*vdd})
-vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+20p} 0 {1.5*tclk+50p} {(1-calibrating)*vdd}
-+                  {tsae1+100p} {(1-calibrating)*vdd} {tsae1+130p} 0)
-vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+20p} 0 {2.5*tclk+50p} {(1-calibrating)*vdd}
-+                  {tsae2+100p} {(1-calibrating)*vdd} {tsae2+130p} 0)
+vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {(1-calibrating)*vdd}
++                  {tsae1+150p} {(1-calibrating)*vdd} {tsae1+180p} 0)
+vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {(1-calibrating)*vdd}
++                  {tsae2+150p} {(1-calibrating)*vdd} {tsae2+180p} 0)
 vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {(1-calibrating)*vdd}
 +                  {2*tclk} {(1-calibrating)*vdd} {2*tclk+30p} 0
 +                  {tsae2} 0 {tsae2+30p} {(1-calibrating)*vdd}
@@ -99,7 +99,7 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 + dout dout_l vdda vddp vddl 0 lucsac_column
 
 .include $ROOT/benches/column_ic.sp
-.ic v(dout)=0
+.ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
 + v(lt0) v(lt1) v(lt2) v(lt3) v(lc0) v(lc1) v(lc2) v(lc3) v(cal_done)
@@ -123,7 +123,7 @@ let value = vdd_run/5
 set fire = $&value
 
 * calibration by the logic, through the dummy-read sequence
-tran 5p $cal_stop
+tran 5p $cal_stop 0 50p
 let high = $supply*0.7
 let low = $supply*0.3
 let end = $cal_stop - 0.5n
@@ -159,7 +159,7 @@ alterparam pin_c1 = $bit_lc1
 alterparam pin_c2 = $bit_lc2
 alterparam pin_c3 = $bit_lc3
 reset
-tran 2p $stop
+tran 2p $stop 0 20p
 let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
 meas tran t30_one when split=0.03 rise=1 from=$start1
 meas tran t20_one when split=0.02 rise=1 from=$start1
@@ -171,16 +171,18 @@ let value = 0.02/(t40_one - t20_one)
 set rate_one = $&value
 let value = 0.02/(t40_zero - t20_zero)
 set rate_zero = $&value
-let value = t30_one - 80p
+let value = t30_one - 180p
 set sae_one = $&value
-let value = t30_zero - 80p
+let value = t30_zero - 180p
 set sae_zero = $&value
 
+set passes = 0
 repeat 3
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
-  tran 2p $stop
+  tran 2p $stop 0 20p
+  rusage time
   let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
   meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
   meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
@@ -188,6 +190,24 @@ repeat 3
   meas tran split_zero find split at=$&fire_zero
   set last_one = $&split_one
   set last_zero = $&split_zero
+
+  * secant on the frozen split once two passes exist
+  if $passes > 0
+    let slope = (split_one - $past_split_one)/($sae_one - $past_one)
+    if slope > 0.1*$rate_one
+      set rate_one = $&slope
+    end
+    let slope = ($past_split_zero - split_zero)/($sae_zero - $past_zero)
+    if slope > 0.1*$rate_zero
+      set rate_zero = $&slope
+    end
+  end
+  let value = $passes + 1
+  set passes = $&value
+  set past_one = $sae_one
+  set past_zero = $sae_zero
+  set past_split_one = $&split_one
+  set past_split_zero = $&split_zero
   let value = $sae_one + (0.03 - split_one)/$rate_one
   set sae_one = $&value
   let value = $sae_zero + (0.03 + split_zero)/$rate_zero
@@ -220,7 +240,7 @@ alterparam pin_c1 = $&wrong_c
 alterparam pin_c2 = $&wrong_c
 alterparam pin_c3 = $&wrong_c
 reset
-tran 2p $stop
+tran 2p $stop 0 20p
 let end1 = 2*tclk - 0.1n
 let end2 = 3*tclk - 0.1n
 meas tran level_one find v(dout) at=$&end1

@@ -74,11 +74,13 @@ xcal clk rst_n pd dout_l cal cal_done
 set num_threads=1
 let stop_written = cycles_written*tclk
 let stop_sleep = cycles_sleep*tclk
-tran 5p $&stop_written
+tran 5p $&stop_written 0 50p
+rusage time
 wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
 alterparam wake_case=1
 reset
-tran 5p $&stop_sleep
+tran 5p $&stop_sleep 0 50p
+rusage time
 wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
 print tclk vdd_run > system_params.txt
 .endc

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lucsac import ROOT, cal_cosim_netlist, logic_failed
+from lucsac import ROOT, cal_cosim_netlist, logic_failed, sibling_includes
 
 DECK = ROOT / "benches" / "readcal.sp"
 
@@ -31,6 +31,7 @@ def write_deck(run):
     deck = "\n".join([title,
                       f".include {header}",
                       f".include {netlist}",
+                      *sibling_includes(),
                       f".include {run / 'cal_cosim.sp'}",
                       body])
     path = run / "readcal_run.sp"

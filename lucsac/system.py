@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from lucsac import logic_failed, sequence
+from lucsac import cpu, logic_failed, sequence
 from lucsac.measure import MeasureError, level_bits, read_table
 
 COLUMNS = ["dout_l", "cal_done", "vvdd",
@@ -70,7 +70,7 @@ def analyse(table, schedule, tclk, vdd):
 
 
 def analysis_seconds(log):
-    """Analysis CPU time that ngspice reported for each transient."""
+    """Analysis CPU time of both transients, after a check that the logic ran."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError as error:
@@ -78,10 +78,7 @@ def analysis_seconds(log):
     failure = logic_failed(text)
     if failure:
         raise MeasureError(f"the logic did not run: {failure}")
-    times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not times:
-        raise MeasureError(f"{log} reports no analysis time")
-    return sum(float(value) for value in times)
+    return cpu.analysis_seconds(text)
 
 
 def main():

@@ -1,0 +1,74 @@
+# ============================================================================
+# test_cal_logic.py    Icarus runs of the calibration logic wake bench
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "lucsac_cal.sv"
+BENCH = ROOT / "tests" / "cases" / "cal_wake_tb.sv"
+
+SUMMARY = re.compile(r"^cal_wake_tb: (\d+) failures$", re.MULTILINE)
+
+# Deliberate test bug: the state registers sample PD on the clock instead of
+# clearing asynchronously, so a power-down that no clock edge sees is lost.
+ASYNC_CLEAR = "always_ff @(posedge CLK or negedge clear_n)"
+SYNC_CLEAR = "always_ff @(posedge CLK)"
+
+
+# ----------------------------------------------------------------------------
+# Bench runner
+# ----------------------------------------------------------------------------
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} not found on PATH")
+    return path
+
+
+def run_bench(folder, rtl):
+    image = folder / "cal_wake_tb.vvp"
+    build = subprocess.run(
+        [tool("iverilog"), "-g2012", "-Wall", "-s", "cal_wake_tb",
+         "-o", str(image), str(rtl), str(BENCH)],
+        capture_output=True, text=True, timeout=120)
+    if build.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
+
+    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=folder,
+                         capture_output=True, text=True, timeout=300)
+    found = SUMMARY.findall(run.stdout)
+    if not found:
+        pytest.fail(f"no summary line from vvp (exit {run.returncode}):\n"
+                    f"{run.stdout}{run.stderr}")
+
+    failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
+    return int(found[-1]), failed, run
+
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+def test_wake_cases(tmp_path):
+    failures, failed, run = run_bench(tmp_path, RTL)
+    assert failures == 0, "\n".join(failed)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_bench_sees_synchronous_clear(tmp_path):
+    source = RTL.read_text()
+    assert source.count(ASYNC_CLEAR) == 1, "register block not found in the RTL"
+    faulty = tmp_path / "lucsac_cal.sv"
+    faulty.write_text(source.replace(ASYNC_CLEAR, SYNC_CLEAR))
+
+    failures, failed, run = run_bench(tmp_path, faulty)
+    assert failures > 0
+    assert run.returncode != 0
+    assert any(line.startswith("FAIL case 2 ") for line in failed), "\n".join(failed)
