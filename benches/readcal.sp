@@ -1,24 +1,25 @@
-* lucsac readcal testbench: calibrate, then read at a 30 mV split with the code as pins
+* lucsac readcal testbench: reads at a 30 mV split with the calibrated code as pins
 * ============================================================================
 * readcal.sp    Calibrated reads of the whole column
 * ============================================================================
 
-* lucsac/readcal.py adds the models, cells and logic path and runs this deck.
+* lucsac/readcal.py calibrates the core first, then adds the models, the
+* cells and the code to this deck.
 
 .include $ROOT/spice/lucsac_array.sp
 .include $ROOT/spice/lucsac_column.sp
 .include $ROOT/benches/drivers.sp
 
-.param tclk=4n
-.param calibrating=1
-.param cal_cycles=28
+.param tclk=3n
 .param tsae1={2*tclk-0.3n}
 .param tsae2={3*tclk-0.3n}
 .param pin_t0=0 pin_t1=0 pin_t2=0 pin_t3=0
 .param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0
+.param wrong_t=0 wrong_c=1
 .csparam tclk={tclk}
+.csparam wrong_t={wrong_t}
+.csparam wrong_c={wrong_c}
 .csparam vdd_run={vdd}
-.csparam cal_cycles={cal_cycles}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -33,19 +34,15 @@ vbench vbench 0 {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* While calibrating, the logic leaves reset after half a cycle and no word
-* line or SAE moves. Afterwards the logic stays in reset, the code comes from
-* the pins, and cycles 1 and 2 read row 1 (a 1) and row 0 (a 0).
+* cycle 0 precharges, cycle 1 reads row 1 (a 1) and cycle 2 row 0 (a 0); the
+* wordline falls 50 ps after ISO
 vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
-vrst rst_src 0 pwl(0 0 {tclk/2} 0 {tclk/2+30p} {calibrating*vdd})
-vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {(1-calibrating)*vdd}
-+                  {tsae1+150p} {(1-calibrating)*vdd} {tsae1+180p} 0)
-vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {(1-calibrating)*vdd}
-+                  {tsae2+150p} {(1-calibrating)*vdd} {tsae2+180p} 0)
-vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {(1-calibrating)*vdd}
-+                  {2*tclk} {(1-calibrating)*vdd} {2*tclk+30p} 0
-+                  {tsae2} 0 {tsae2+30p} {(1-calibrating)*vdd}
-+                  {3*tclk} {(1-calibrating)*vdd} {3*tclk+30p} 0)
+vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {vdd}
++                  {tsae1+150p} {vdd} {tsae1+180p} 0)
+vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {vdd}
++                  {tsae2+150p} {vdd} {tsae2+180p} 0)
+vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {vdd} {2*tclk} {vdd} {2*tclk+30p} 0
++                  {tsae2} 0 {tsae2+30p} {vdd} {3*tclk} {vdd} {3*tclk+30p} 0)
 vlow low_src 0 0
 vpt0 pt0_src 0 {pin_t0*vdd}
 vpt1 pt1_src 0 {pin_t1*vdd}
@@ -56,45 +53,26 @@ vpc1 pc1_src 0 {pin_c1*vdd}
 vpc2 pc2_src 0 {pin_c2*vdd}
 vpc3 pc3_src 0 {pin_c3*vdd}
 
-xdclk clk_src clk   vbench 0 bench_drive
-xdrst rst_src rst_n vbench 0 bench_drive
-xdwl0 wl0_src wl0   vbench 0 bench_drive
-xdwl1 wl1_src wl1   vbench 0 bench_drive
-xdsae sae_src sae   vbench 0 bench_drive
-xdlow low_src low   vbench 0 bench_drive
-xdpt0 pt0_src pt0   vbench 0 bench_drive
-xdpt1 pt1_src pt1   vbench 0 bench_drive
-xdpt2 pt2_src pt2   vbench 0 bench_drive
-xdpt3 pt3_src pt3   vbench 0 bench_drive
-xdpc0 pc0_src pc0   vbench 0 bench_drive
-xdpc1 pc1_src pc1   vbench 0 bench_drive
-xdpc2 pc2_src pc2   vbench 0 bench_drive
-xdpc3 pc3_src pc3   vbench 0 bench_drive
-
-* ----------------------------------------------------------------------------
-* Logic and trim pins
-* ----------------------------------------------------------------------------
-
-* The bench ORs the pins into the logic outputs, so that the same trim
-* receivers of the column carry the logic's code and then the pins'.
-xcal clk rst_n low dout_l cal cal_done
-+ lt0 lt1 lt2 lt3 lc0 lc1 lc2 lc3 vddl 0 lucsac_cal_cosim
-
-xot0 trim_t0 lt0 pt0 vbench 0 sg13g2_or2_1
-xot1 trim_t1 lt1 pt1 vbench 0 sg13g2_or2_1
-xot2 trim_t2 lt2 pt2 vbench 0 sg13g2_or2_1
-xot3 trim_t3 lt3 pt3 vbench 0 sg13g2_or2_1
-xoc0 trim_c0 lc0 pc0 vbench 0 sg13g2_or2_1
-xoc1 trim_c1 lc1 pc1 vbench 0 sg13g2_or2_1
-xoc2 trim_c2 lc2 pc2 vbench 0 sg13g2_or2_1
-xoc3 trim_c3 lc3 pc3 vbench 0 sg13g2_or2_1
+xdclk clk_src clk     vbench 0 bench_drive
+xdwl0 wl0_src wl0     vbench 0 bench_drive
+xdwl1 wl1_src wl1     vbench 0 bench_drive
+xdsae sae_src sae     vbench 0 bench_drive
+xdlow low_src low     vbench 0 bench_drive
+xdpt0 pt0_src trim_t0 vbench 0 bench_drive
+xdpt1 pt1_src trim_t1 vbench 0 bench_drive
+xdpt2 pt2_src trim_t2 vbench 0 bench_drive
+xdpt3 pt3_src trim_t3 vbench 0 bench_drive
+xdpc0 pc0_src trim_c0 vbench 0 bench_drive
+xdpc1 pc1_src trim_c1 vbench 0 bench_drive
+xdpc2 pc2_src trim_c2 vbench 0 bench_drive
+xdpc3 pc3_src trim_c3 vbench 0 bench_drive
 
 * ----------------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------------
 
 xcol wl0 wl1 low low low low low low low low low low low low low low
-+ clk sae low low low low low cal
++ clk sae low low low low low low
 + trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
 + dout dout_l vdda vddp vddl 0 lucsac_column
 
@@ -102,18 +80,15 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
-+ v(lt0) v(lt1) v(lt2) v(lt3) v(lc0) v(lc1) v(lc2) v(lc3) v(cal_done)
 
 * ----------------------------------------------------------------------------
-* Calibration, reads, wrong-side reads
+* Reads at the 30 mV split, then full scale on the wrong side
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 set supply = $&vdd_run
-let value = cal_cycles*tclk
-set cal_stop = $&value
-let value = 4*tclk
+let value = 3*tclk + 0.6n
 set stop = $&value
 let value = 1.5*tclk
 set start1 = $&value
@@ -122,44 +97,9 @@ set start2 = $&value
 let value = vdd_run/5
 set fire = $&value
 
-* calibration by the logic, through the dummy-read sequence
-tran 5p $cal_stop 0 50p
-let high = $supply*0.7
-let low = $supply*0.3
-let end = $cal_stop - 0.5n
-meas tran done find v(cal_done) at=$&end
-if done < high
-  echo "readcal: calibration did not finish in $cal_stop s"
-  quit 1
-end
-set code_t = 0
-set code_c = 0
-foreach name lt0 lt1 lt2 lt3 lc0 lc1 lc2 lc3
-  meas tran level find v($name) at=$&end
-  if level > low and level < high
-    echo "readcal: trim output $name has no valid level"
-    quit 1
-  end
-  let bit = level > high
-  set bit_$name = $&bit
-end
-let code_t = $bit_lt0 + 2*$bit_lt1 + 4*$bit_lt2 + 8*$bit_lt3
-let code_c = $bit_lc0 + 2*$bit_lc1 + 4*$bit_lc2 + 8*$bit_lc3
-let code = code_t - code_c
-set code = $&code
-
-* calibrated code on the pins, logic held in reset
-alterparam calibrating = 0
-alterparam pin_t0 = $bit_lt0
-alterparam pin_t1 = $bit_lt1
-alterparam pin_t2 = $bit_lt2
-alterparam pin_t3 = $bit_lt3
-alterparam pin_c0 = $bit_lc0
-alterparam pin_c1 = $bit_lc1
-alterparam pin_c2 = $bit_lc2
-alterparam pin_c3 = $bit_lc3
-reset
+* pass 1 fires late and finds when each split reaches 30 mV
 tran 2p $stop 0 20p
+rusage time
 let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
 meas tran t30_one when split=0.03 rise=1 from=$start1
 meas tran t20_one when split=0.02 rise=1 from=$start1
@@ -176,8 +116,9 @@ set sae_one = $&value
 let value = t30_zero - 180p
 set sae_zero = $&value
 
+* later passes move SAE until the split frozen at the firing is 30 mV
 set passes = 0
-repeat 3
+repeat 2
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
@@ -214,8 +155,10 @@ repeat 3
   set sae_zero = $&value
 end
 
-let end1 = 2*tclk - 0.1n
-let end2 = 3*tclk - 0.1n
+* the last pass was simulated with past_one and past_zero
+* DOUT holds through the next precharge
+let end1 = 2.5*tclk - 0.1n
+let end2 = 3*tclk + 0.5n
 meas tran level_one find v(dout) at=$&end1
 meas tran level_zero find v(dout) at=$&end2
 let errors = (level_one < $supply*0.7) + (level_zero > $supply*0.3)
@@ -229,8 +172,8 @@ end
 set split_mv = $&split_mv
 
 * full scale on the side that the calibration did not pick, same timing
-let wrong_t = ($code) < 0
-let wrong_c = ($code) >= 0
+alterparam tsae1 = $past_one
+alterparam tsae2 = $past_zero
 alterparam pin_t0 = $&wrong_t
 alterparam pin_t1 = $&wrong_t
 alterparam pin_t2 = $&wrong_t
@@ -241,14 +184,12 @@ alterparam pin_c2 = $&wrong_c
 alterparam pin_c3 = $&wrong_c
 reset
 tran 2p $stop 0 20p
-let end1 = 2*tclk - 0.1n
-let end2 = 3*tclk - 0.1n
+rusage time
 meas tran level_one find v(dout) at=$&end1
 meas tran level_zero find v(dout) at=$&end2
 let wrong = (level_one < $supply*0.7) + (level_zero > $supply*0.3)
 
-echo "readcal result: errors $errors code $code split_mv $split_mv wrong_side_errors $&wrong"
-rusage time
+echo "readcal result: errors $errors split_mv $split_mv wrong_side_errors $&wrong"
 .endc
 
 .end

@@ -66,6 +66,11 @@ xcal clk rst_n pd dout_l cal cal_done
 * Run both cases
 * ----------------------------------------------------------------------------
 
+* Reads and the wake are judged on logic levels, so this bench runs at a
+* looser reltol than the header's, which halves its CPU. The split and the
+* offset are measured by the read, readcal and offset benches at 1e-4.
+.option reltol=1e-3
+
 .save v(clk) v(dout_l) v(cal) v(cal_done) v(xcol.vvdd)
 + v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3)
 + v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
@@ -74,12 +79,12 @@ xcal clk rst_n pd dout_l cal cal_done
 set num_threads=1
 let stop_written = cycles_written*tclk
 let stop_sleep = cycles_sleep*tclk
-tran 5p $&stop_written 0 50p
+tran 5p $&stop_written 0 100p
 rusage time
 wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
 alterparam wake_case=1
 reset
-tran 5p $&stop_sleep 0 50p
+tran 5p $&stop_sleep 0 100p
 rusage time
 wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
 print tclk vdd_run > system_params.txt

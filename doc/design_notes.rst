@@ -99,3 +99,44 @@ now loads a Verilator build of the same RTL, through a wrapper with one
 input and one output vector, because the Verilator shim orders separate
 ports itself. Icarus still runs the logic tests. A log line of either fault
 fails the bench.
+
+1.6 Calibration that repeated its last decision
+-----------------------------------------------
+
+The first system run at tt (system bench, signoff sim) read back every cell
+correctly, but the calibration ended at +15 in the written case and -15 in
+the long-sleep case, with DOUT unchanged through all 15 firings of each.
+The set-reset latch was two NAND gates on SO_T and SO_C, and the gate
+capacitance that a NAND input shows depends on the state of the other
+input. In a scratch core deck at tt the decision flipped between +5 and
++15 mV of bitline split with Q low, and between -15 and -5 mV with Q high,
+so the latch repeated its previous result over more than the full trim
+range. Each latch node now drives its own inverter, whose load does not
+depend on DOUT, and a NOR set-reset latch follows. The same deck then flips
+between -2 and +2 mV in either state.
+
+1.7 Trim units that acted the wrong way or remembered
+-----------------------------------------------------
+
+The first trim unit was a leg on the latch node with the gate of the input
+nFET, and a long switch (0.15/1.0 um) to the tail, as planned. A scratch
+core deck at tt found the flip point of the latch against bitline split for
+each code. With the T-side units on, the latch favoured SO_T by 0.55 mV a
+unit, 8 mV at full scale, which is the sign that makes the search run away
+to code 15, and far short of the range. In a deck that fires eight times in
+a row, a split of 3 mV could not move the latch off its last decision: the
+middle node of every unit that is off floats on the latch node through its
+leg and keeps the charge of the last decision.
+
+The unit is now a short switch (0.3/0.13 um) on the latch node and a leg
+(0.15/0.5 um) with the gate of the input nFET to the tail. An off unit's
+middle node then sits on the shared tail. A T-side unit makes SO_T lose,
+which cancels an offset that makes SO_T win, as the logic assumes. The
+scratch decks gave 2.7 mV for the first unit and 28 mV at full scale at tt,
+3.9 and 44 mV at ff_hot, and the eight-firing deck followed splits of
+1.5 mV of either sign.
+
+At ss_cold the same decks gave about 1 mV a unit and 9.5 mV at full scale.
+Both latch nodes fall to about 0.48 V before they part, where neither pair
+has much gain at 1.08 V and -20 C, and the units hardly move the decision.
+This is not fixed in this cut.

@@ -88,43 +88,52 @@ table gives the failing case, its severity, the fix and the run that covers it.
 ===============
 
 A second reading of the plan and the specification raised five more cases.
-They were checked as listed.
+Each was worked through the design as it stands, with the result below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 30 24
+   :widths: 6 36 12 26 20
 
    * - Case
      - Failing case
-     - Fix or status
+     - Status
+     - Fix or reason
      - Covered by
    * - R1
-     - Only the system bench joins the logic to the transistors, and it has
-       no mismatch, so a broken TRIM_C path still passes every row.
-     - The offset bench runs the logic in the loop on the core with its
-       mismatch draw. A system run with fixed offsets is still open.
-     - offset bench; listed in signoff/pending
+     - Only the system bench joins the logic to the transistors, and its
+       latch has no mismatch, so a dead or misordered TRIM_C path still
+       passes every row.
+     - still open
+     - The offset bench runs the logic in the loop on the core with each
+       mismatch draw. A system run with fixed draws of about +15 and
+       -15 mV is not built.
+     - offset bench; signoff/pending
    * - R2
      - The split is read while the isolation gates still conduct, so the
        latch may decide on more than 30 mV.
+     - fixed
      - The split is taken when SAE_I reaches a fifth of vdd, after ISO has
-       turned the isolation gates off, and SAE is moved until that value is
-       30 mV.
+       turned the isolation gates off, and SAE is moved by secant steps
+       until that value is 30 mV.
      - read and readcal benches
    * - R3
      - A power-down with the clock stopped, or shorter than a cycle, leaves
        CAL_DONE high and skips the calibration.
-     - PD clears the calibration state and CAL_DONE without a clock, and its
-       release passes a two-flop synchroniser.
-     - logic scratch run with the clock stopped; a logic bench case is
-       listed in signoff/pending
+     - fixed
+     - PD clears the calibration state and CAL_DONE without a clock, and
+       its release passes a two-flop synchroniser.
+     - tests/test_cal_logic.py, cases 2 and 3, and its synchronous-clear
+       fault
    * - R4
      - The calibration logic stays on VDDL in power-down and its leakage is
        not counted.
-     - Open: the logic is not yet behind a header, and its transistor
-       leakage is not in periphery_na.
-     - listed in signoff/pending
+     - still open
+     - The logic is not behind a header, and its transistor leakage is not
+       in periphery_na.
+     - signoff/pending
    * - R5
      - No check holds the trim range to four sigma of the pre-trim offset.
-     - Open: the range check needs a larger recorded sample per corner.
-     - listed in signoff/pending
+     - still open
+     - The offset bench prints the range on each side and the pre-trim
+       offset of every sample, but nothing compares them yet.
+     - signoff/pending

@@ -9,64 +9,97 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lucsac import ROOT, cal_cosim_netlist, logic_failed, sibling_includes
+from lucsac import ROOT, sibling_includes
+from lucsac.measure import MeasureError
+from lucsac.offset import BenchError, calibrate, code_bits, spice_environment, write_decks
 
 DECK = ROOT / "benches" / "readcal.sp"
 
-RESULT = re.compile(r"^readcal result: errors (\S+) code (\S+) split_mv (\S+) "
-                    r"wrong_side_errors (\S+)\s*$", re.M)
+PINS   = re.compile(r"^\.param pin_t0=0 .*\n\.param pin_c0=0 .*\n", re.M)
+WRONG  = re.compile(r"^\.param wrong_t=0 wrong_c=1\n", re.M)
+RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)\s*$",
+                    re.M)
 
 
-def with_root(text):
-    return text.replace("$ROOT", str(ROOT))
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def wrong_side(code):
+    """Pin levels (T, C) of full scale on the side that the code leaves off.
+
+    Code 0 carries no side, so the complement side is taken.
+    """
+    return (1, 0) if code < 0 else (0, 1)
 
 
-def write_deck(run):
-    """Deck for this corner and sample: models, cells, logic, template."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (run / "cal_cosim.sp").write_text(cal_cosim_netlist(run))
-    template = with_root(DECK.read_text())
-    title, body = template.split("\n", 1)
-    deck = "\n".join([title,
-                      f".include {header}",
-                      f".include {netlist}",
-                      *sibling_includes(),
-                      f".include {run / 'cal_cosim.sp'}",
-                      body])
-    path = run / "readcal_run.sp"
-    path.write_text(deck)
-    return path
+def pin_lines(code):
+    true_bits, complement_bits = code_bits(code)
+    wrong_t, wrong_c = wrong_side(code)
+    return (" ".join([".param"] + [f"pin_t{bit}={true_bits[bit]}" for bit in range(4)]) + "\n"
+            + " ".join([".param"] + [f"pin_c{bit}={complement_bits[bit]}" for bit in range(4)])
+            + "\n",
+            f".param wrong_t={wrong_t} wrong_c={wrong_c}\n")
+
+
+def column_deck(template, code, header, netlist):
+    """The read deck with models, cells and the code written in."""
+    pins, wrong = pin_lines(code)
+    text, found = PINS.subn(pins, template.replace("$ROOT", str(ROOT)))
+    if found != 1:
+        raise BenchError("the read deck has no pin parameter lines to set")
+    text, found = WRONG.subn(wrong, text)
+    if found != 1:
+        raise BenchError("the read deck has no wrong-side parameter line to set")
+    title, body = text.split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}",
+                      *sibling_includes(), body])
 
 
 def parse(log):
-    match = RESULT.search(log)
-    if not match:
-        raise ValueError("the deck printed no result line")
-    errors, code, split, wrong = (float(value) for value in match.groups())
-    return int(round(errors)), int(round(code)), split, int(round(wrong))
+    """Errors, split in mV and wrong-side errors from the deck's result line."""
+    found = RESULT.findall(log)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} result lines from the read deck, expected 1")
+    try:
+        errors, split, wrong = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasureError(f"garbled result line: {found[0]}") from None
+    for name, value in (("errors", errors), ("wrong-side errors", wrong)):
+        if value not in (0, 1, 2):
+            raise MeasureError(f"{name} {value:g} is not a count of two reads")
+    return int(errors), split, int(wrong)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def read_column(run, code):
+    deck = run / "readcal_column.sp"
+    deck.write_text(column_deck(DECK.read_text(), code, os.environ["SIGNOFF_HEADER"],
+                                os.environ["SIGNOFF_NETLIST"]))
+    log_path = run / "readcal_column.log"
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=spice_environment(),
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = log_path.read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited {status} in the reads")
+    return parse(text)
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = write_deck(run)
-    with open(run / "readcal.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (run / "readcal.log").read_text(errors="replace")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if status != 0:
-        print(f"readcal: ngspice exited {status}; see {run / 'readcal.log'}", file=sys.stderr)
-        return 1
-    failure = logic_failed(text)
-    if failure:
-        print(f"readcal: {failure}; see {run / 'readcal.log'}", file=sys.stderr)
-        return 1
+    run = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        errors, code, split, wrong = parse(text)
-    except ValueError as error:
-        print(f"readcal: {error}; see {run / 'readcal.log'}", file=sys.stderr)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        decks = write_decks(run)
+        code = calibrate(decks["calibration"], run, vdd)
+        errors, split, wrong = read_column(run, code)
+    except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"readcal: {error}; logs in {run}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     if wrong == 0:
         print("readcal: full scale on the wrong side gave no error, so the bench "
               "cannot see an offset", file=sys.stderr)
@@ -75,7 +108,7 @@ def main():
     print(f"code = {code}")
     print(f"split_mv = {split:.2f}")
     print(f"wrong_side_errors = {wrong}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -120,6 +120,8 @@ class Sheet:
 
 COLUMNS = 4
 TRIM_UNITS = (1, 2, 4, 8)
+UNIT_W = 0.15
+UNIT_L = 1.0
 
 
 def core():
@@ -159,6 +161,10 @@ def core():
           note="carries the split to the latch in 30 ps")
     s.mos("MS6", "pmos", "SL_C", "ISO", "SO_C", "VVDD", 0.6, 0.13)
 
+    s.section("latch-node equalize")
+    s.mos("MSE", "pmos", "SO_T", "PCS_N", "SO_C", "VVDD", 0.3, 0.13,
+          note="the tail recharges through the pair and would unbalance the nodes")
+
     s.section("latch, input pair as two instances a side")
     for half in "AB":
         s.mos(f"MS1{half}", "nmos", "SO_T", "SO_C", "TAIL", "VSS", 1.5, 0.26,
@@ -170,24 +176,40 @@ def core():
     s.mos("MS7", "nmos", "TAIL", "SAE_I", "VSS", "VSS", 1.0, 0.13,
           note="limits the firing current, so the trim step holds over corners")
 
+    # A unit is a short nFET beside the input nFET of its side, gate switched
+    # to the other latch node, over a long always-on nFET to the tail. The
+    # long device sets the unit current, and the short one keeps the gate
+    # area that the other node sees small, because the tail edge couples
+    # through it against the trim. Every unit has its own gate switch, so
+    # each brings the same load and the steps stay binary.
     for side, same, other in (("T", "SO_T", "SO_C"), ("C", "SO_C", "SO_T")):
-        s.section(f"trim legs, {side} side, one instance a unit")
+        s.section(f"trim, {side} side, one instance a unit")
         for bit, units in enumerate(TRIM_UNITS):
+            enable = f"TRIM_{side}{bit}"
+            s.inv(f"TN{side}{bit}", enable, f"TN{side}{bit}", "VVDD", wn=0.15, wp=0.3)
             for unit in range(units):
-                mid = f"TR{side}{bit}_{unit}"
-                note = None
-                if bit == 0:
-                    note = "leg beside the input nFET, with its gate and drain"
-                s.mos(f"MLEG{side}{bit}_{unit}", "nmos", same, other, mid, "VSS", 0.15, 0.13,
-                      note=note)
-                s.mos(f"MSW{side}{bit}_{unit}", "nmos", mid, f"TRIM_{side}{bit}", "TAIL",
-                      "VSS", 0.15, 1.0,
-                      note="long switch sets the unit current" if bit == 0 else None)
+                gate = f"TG{side}{bit}_{unit}"
+                mid = f"TM{side}{bit}_{unit}"
+                first = bit == 0 and unit == 0
+                s.mos(f"MTP{side}{bit}_{unit}", "pmos", gate, f"TN{side}{bit}", other, "VVDD",
+                      0.15, 0.13, note="passes the other latch node while the bit is on" if first else None)
+                s.mos(f"MTN{side}{bit}_{unit}", "nmos", gate, f"TN{side}{bit}", "VSS", "VSS",
+                      0.15, 0.13, note="holds the unit off" if first else None)
+                s.mos(f"MU{side}{bit}_{unit}", "nmos", same, gate, mid, "VSS", 0.15, 0.13,
+                      note="small gate, little tail coupling" if first else None)
+                s.mos(f"MR{side}{bit}_{unit}", "nmos", mid, "VVDD", "TAIL", "VSS", UNIT_W, UNIT_L,
+                      note="sets about 3 mV a unit at tt" if first else None)
+
+    # A set-reset latch on the latch nodes loads them by its stored state
+    # and gave 10 mV of hysteresis, so each node drives an equal inverter.
+    s.section("latch node buffers, equal loads whatever DOUT holds")
+    s.inv("BT", "SO_T", "ST", "VVDD", wn=0.6, wp=0.3,
+          note="threshold near 0.45 V, under the dip of the winning node")
+    s.inv("BC", "SO_C", "SC", "VVDD", wn=0.6, wp=0.3)
 
     s.section("set-reset latch, set by SO_C falling")
-    s.nand2("SRQ", "SO_C", "QB", "Q", "VVDD", wn=0.6, wp=0.6,
-            note="threshold near 0.55 V, under the dip of the winning node")
-    s.nand2("SRB", "SO_T", "Q", "QB", "VVDD", wn=0.6, wp=0.6)
+    s.nor2("SRQ", "ST", "QB", "Q", "VVDD", wn=0.3, wp=0.8)
+    s.nor2("SRB", "SC", "Q", "QB", "VVDD", wn=0.3, wp=0.8)
     s.inv("OUT", "QB", "DOUT", "VVDD", wn=0.6, wp=1.2, note="drives the standard-cell load")
     s.mos("MCLAMP", "nmos", "DOUT", "PD", "VSS", "VSS", 0.3, 0.13,
           note="holds DOUT low while VVDD is collapsed")

@@ -18,7 +18,7 @@ from lucsac.sequence import ROWS  # noqa: E402
 EDGE_PS = 30
 ADDRESS_NS = 0.10           # COL, WE, DIN and PD change in precharge
 WL_RISE = "tclk/2+0.15n"     # after the precharge has turned off
-SAE_RISE = "tclk/2+0.11n"    # about 25 mV at the latch at tt
+SAE_RISE = "tclk/2+0.11n"    # about 14 mV at the latch at tt
 WL_FALL_READ = "tclk/2+0.26n"   # 50 ps after ISO at the pins
 WL_FALL_WRITE = "tclk-0.25n"
 

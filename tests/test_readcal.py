@@ -1,0 +1,85 @@
+# ============================================================================
+# test_readcal.py    Tests of the calibrated read bench
+# ============================================================================
+
+import pytest
+
+from lucsac.measure import MeasureError
+from lucsac.offset import BenchError
+from lucsac.readcal import column_deck, parse, pin_lines, wrong_side
+
+TEMPLATE = """* title
+.include $ROOT/spice/lucsac_column.sp
+.param tclk=3n
+.param pin_t0=0 pin_t1=0 pin_t2=0 pin_t3=0
+.param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0
+.param wrong_t=0 wrong_c=1
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+def test_pins_of_a_true_side_code():
+    pins, wrong = pin_lines(5)
+    assert pins == (".param pin_t0=1 pin_t1=0 pin_t2=1 pin_t3=0\n"
+                    ".param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0\n")
+    assert wrong == ".param wrong_t=0 wrong_c=1\n"
+
+
+def test_pins_of_a_complement_side_code():
+    pins, wrong = pin_lines(-12)
+    assert pins == (".param pin_t0=0 pin_t1=0 pin_t2=0 pin_t3=0\n"
+                    ".param pin_c0=0 pin_c1=0 pin_c2=1 pin_c3=1\n")
+    assert wrong == ".param wrong_t=1 wrong_c=0\n"
+
+
+def test_wrong_side_in_both_orders():
+    assert wrong_side(3) == (0, 1)
+    assert wrong_side(-3) == (1, 0)
+    assert wrong_side(0) == (0, 1)
+
+
+def test_deck_gets_the_code(monkeypatch):
+    monkeypatch.setattr("lucsac.readcal.sibling_includes", lambda: [".include cells.spice"])
+    deck = column_deck(TEMPLATE, -7, "header.spice", "core.spice")
+    lines = deck.splitlines()
+    assert lines[:4] == ["* title", ".include header.spice", ".include core.spice",
+                         ".include cells.spice"]
+    assert ".param pin_c0=1 pin_c1=1 pin_c2=1 pin_c3=0" in lines
+    assert ".param wrong_t=1 wrong_c=0" in lines
+    assert "$ROOT" not in deck
+
+
+def test_deck_without_pin_lines_fails(monkeypatch):
+    monkeypatch.setattr("lucsac.readcal.sibling_includes", lambda: [])
+    with pytest.raises(BenchError):
+        column_deck(TEMPLATE.replace(".param pin_t0=0", ".param pin_x0=0"), 1, "h", "n")
+    with pytest.raises(BenchError):
+        column_deck(TEMPLATE.replace(".param wrong_t=0 wrong_c=1\n", ""), 1, "h", "n")
+
+
+# ----------------------------------------------------------------------------
+# Result line
+# ----------------------------------------------------------------------------
+
+def test_parse_known_answer():
+    log = "tran done\nreadcal result: errors 0 split_mv 30.12 wrong_side_errors 1\n"
+    assert parse(log) == (0, 30.12, 1)
+    log = "readcal result: errors 2 split_mv 29.5 wrong_side_errors 0\n"
+    assert parse(log) == (2, 29.5, 0)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "readcal result: errors 0 split_mv 30.1\n",
+    "readcal result: errors x split_mv 30.1 wrong_side_errors 1\n",
+    "readcal result: errors 3 split_mv 30.1 wrong_side_errors 1\n",
+    "readcal result: errors 0.5 split_mv 30.1 wrong_side_errors 1\n",
+    "readcal result: errors 0 split_mv 30.1 wrong_side_errors 1\n" * 2,
+])
+def test_parse_rejects(log):
+    with pytest.raises(MeasureError):
+        parse(log)
