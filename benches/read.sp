@@ -11,6 +11,8 @@
 .param tsae1={2*tclk-0.3n}
 .param tsae2={3*tclk-0.3n}
 .csparam tclk={tclk}
+.csparam tsae1_late={tsae1}
+.csparam tsae2_late={tsae2}
 .csparam vdd_run={vdd}
 
 * ----------------------------------------------------------------------------
@@ -56,7 +58,7 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c)
-+ v(xcol.sae_i) i(vdda) i(vddp)
++ v(xcol.iso) v(xcol.sae_i) i(vdda) i(vddp)
 
 * ----------------------------------------------------------------------------
 * Passes
@@ -90,9 +92,16 @@ let value = 0.02/(t40_one - t20_one)
 set rate_one = $&value
 let value = 0.02/(t40_zero - t20_zero)
 set rate_zero = $&value
-let value = t30_one - 180p
+
+* the isolation gates freeze the split about when ISO crosses half of vdd,
+* so the first try moves SAE by the SAE to ISO delay of this pass
+let value = vdd_run/2
+set half_iso = $&value
+meas tran iso_one when v(xcol.iso)=$half_iso rise=1 from=$start1
+meas tran iso_zero when v(xcol.iso)=$half_iso rise=1 from=$start2
+let value = t30_one - (iso_one - tsae1_late)
 set sae_one = $&value
-let value = t30_zero - 180p
+let value = t30_zero - (iso_zero - tsae2_late)
 set sae_zero = $&value
 
 set passes = 0

@@ -17,6 +17,8 @@
 .param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0
 .param wrong_t=0 wrong_c=1
 .csparam tclk={tclk}
+.csparam tsae1_late={tsae1}
+.csparam tsae2_late={tsae2}
 .csparam wrong_t={wrong_t}
 .csparam wrong_c={wrong_c}
 .csparam vdd_run={vdd}
@@ -79,7 +81,7 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 .include $ROOT/benches/column_ic.sp
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
-.save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
+.save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.iso) v(xcol.sae_i)
 
 * ----------------------------------------------------------------------------
 * Reads at the 30 mV split, then full scale on the wrong side
@@ -87,7 +89,6 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 
 .control
 set num_threads=1
-set supply = $&vdd_run
 let value = 3*tclk + 0.6n
 set stop = $&value
 let value = 1.5*tclk
@@ -96,6 +97,14 @@ let value = 2.5*tclk
 set start2 = $&value
 let value = vdd_run/5
 set fire = $&value
+let value = 2.5*tclk - 0.1n
+set end1 = $&value
+let value = 3*tclk + 0.5n
+set end2 = $&value
+let value = 0.7*vdd_run
+set high = $&value
+let value = 0.3*vdd_run
+set low = $&value
 
 * pass 1 fires late and finds when each split reaches 30 mV
 tran 2p $stop 0 20p
@@ -111,14 +120,21 @@ let value = 0.02/(t40_one - t20_one)
 set rate_one = $&value
 let value = 0.02/(t40_zero - t20_zero)
 set rate_zero = $&value
-let value = t30_one - 180p
+
+* the isolation gates freeze the split about when ISO crosses half of vdd,
+* so the first try moves SAE by the SAE to ISO delay of this pass
+let value = vdd_run/2
+set half_iso = $&value
+meas tran iso_one when v(xcol.iso)=$half_iso rise=1 from=$start1
+meas tran iso_zero when v(xcol.iso)=$half_iso rise=1 from=$start2
+let value = t30_one - (iso_one - tsae1_late)
 set sae_one = $&value
-let value = t30_zero - 180p
+let value = t30_zero - (iso_zero - tsae2_late)
 set sae_zero = $&value
 
 * later passes move SAE until the split frozen at the firing is 30 mV
 set passes = 0
-repeat 2
+repeat 3
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
@@ -155,13 +171,11 @@ repeat 2
   set sae_zero = $&value
 end
 
-* the last pass was simulated with past_one and past_zero
-* DOUT holds through the next precharge
-let end1 = 2.5*tclk - 0.1n
-let end2 = 3*tclk + 0.5n
-meas tran level_one find v(dout) at=$&end1
-meas tran level_zero find v(dout) at=$&end2
-let errors = (level_one < $supply*0.7) + (level_zero > $supply*0.3)
+* the last pass was simulated with past_one and past_zero, and DOUT holds
+* through the next precharge; "<" would redirect, so lt and gt compare
+meas tran level_one find v(dout) at=$end1
+meas tran level_zero find v(dout) at=$end2
+let errors = (level_one lt $high) + (level_zero gt $low)
 set errors = $&errors
 let split_one = $last_one
 let split_zero = 0 - ($last_zero)
@@ -185,9 +199,9 @@ alterparam pin_c3 = $&wrong_c
 reset
 tran 2p $stop 0 20p
 rusage time
-meas tran level_one find v(dout) at=$&end1
-meas tran level_zero find v(dout) at=$&end2
-let wrong = (level_one < $supply*0.7) + (level_zero > $supply*0.3)
+meas tran level_one find v(dout) at=$end1
+meas tran level_zero find v(dout) at=$end2
+let wrong = (level_one lt $high) + (level_zero gt $low)
 
 echo "readcal result: errors $errors split_mv $split_mv wrong_side_errors $&wrong"
 .endc

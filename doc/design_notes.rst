@@ -71,6 +71,142 @@ ss_cold, SAE_I to DOUT was 731 ps. Latch PMOS of 2.0/0.13 um and a 1.0 um
 tail brought it to 570 ps, and the shorter tail delay of 1.2 saves another
 180 ps. The read bench then gave 1.18 ns at ss_cold and 0.69 ns at tt.
 
+1.6 Calibration that repeated its last decision
+-----------------------------------------------
+
+The first system run at tt (system bench, signoff sim) read back every cell
+correctly, but the calibration ended at +15 in the written case and -15 in
+the long-sleep case, with DOUT unchanged through all 15 firings of each.
+The set-reset latch was two NAND gates on SO_T and SO_C, and the gate
+capacitance that a NAND input shows depends on the state of the other
+input. In a scratch core deck at tt the decision flipped between +5 and
++15 mV of bitline split with Q low, and between -15 and -5 mV with Q high,
+so the latch repeated its previous result over more than the full trim
+range. Each latch node now drives its own inverter, whose load does not
+depend on DOUT, and a NOR set-reset latch follows. The same deck then flips
+between -2 and +2 mV in either state.
+
+1.7 Trim units that acted the wrong way, remembered or spread
+--------------------------------------------------------------
+
+A unit that pulls its latch node down also adds capacitance, and the
+common-mode fall before the latch regenerates is about 0.5 V, so a
+femtofarad of imbalance on a 15 fF node is worth tens of millivolts. Every
+trim unit tried had a current part and a capacitive part, and they often
+fought. Flip points against bitline split were found by bisection in a
+core deck with the code on pins (scratch runs on the netlists of that
+moment, no mismatch).
+
+.. list-table:: Trim units tried, in order
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Unit
+     - Result
+   * - Leg 0.15/0.13 with gate and drain of the input nFET, long switch
+       0.15/1.0 to the tail, as planned
+     - Favoured SO_T by 0.55 mV a unit at tt, the wrong sign, and held the
+       charge of the last decision on the floating middle node.
+   * - Switch 0.3/0.13 at the latch node, leg 0.15/0.5 to the tail
+     - 2.7 mV a unit at tt, about 1 mV at ss_cold, and the wrong sign at
+       fs_hot (system bench at fs_hot ended at code -15 with 19 errors).
+   * - Unit 0.15/0.5 with its gate switched to the other latch node, one
+       switch a bit
+     - Right sign at every corner and no memory, but 10 mV for the first
+       unit and 4.6 mV for each further one at tt, so the steps were not
+       binary.
+   * - The same with a switch a unit, unit L of 0.5, 1.0 and 2.0 um
+     - 7.3, -3.1 and -17 mV a unit at tt. The tail edge couples through the
+       unit's gate into the other node, and that term grows with L while
+       the current falls, so the sign turns near L = 0.8 um.
+   * - Short unit 0.15/0.13 with a switch a unit, over a long always-on
+       device 0.15/1.0 to the tail
+     - 3.0 mV a unit at tt and fs_hot, 4.1 at ff_hot, 1.5 at ss_cold and
+       1.7 at sf_cold, binary and of the right sign. Without an equalizer
+       the tail, now 45 fF, recharges through the pair and left the latch
+       nodes 50 mV apart when ISO rose at ss_cold, and at fs_hot codes 1, 4
+       and 15 flipped near -19, -15 and -2 mV.
+
+The last unit is the design, with a PMOS that equalizes SO_T and SO_C while
+PCS_N is low. With it, the flip no longer depended on the last decision at
+tt and ss_cold, and codes 1 and 4 flipped at 3.1 and 12.1 mV at fs_hot.
+The spread of the step over the corners was 2.7:1 against the budget of
+1.6:1, and full scale about 22 mV at ss_cold, short of four sigma. Section
+1.9 changes both.
+
+1.8 Memory with a short precharge
+---------------------------------
+
+The offset bench first fired once every 3.5 ns with 1 ns of precharge. The
+flip moved by 6 mV towards the last decision at tt (scratch core deck), and
+the bisections ended on the edges of their brackets. With 2 ns of precharge
+the flip did not move. The long trim devices and the tail recharge slowly
+through the input pair, and the equalizer only balances what has
+recharged. The offset bench now precharges for 2 ns. At 500 MHz the column
+precharges for 1 ns, so the calibration there can carry this memory.
+
+1.9 Tail left floating in precharge
+-----------------------------------
+
+With SAE_I low the tail recharged only through the input pair, so its level
+at the next firing depended on how long the latch had idled. An independent
+review of the changes found that at tt a code of 8 flipped at 23.4 mV after
+2 ns of precharge and at 38.5 mV with the tail settled, and that at ss_cold
+full scale went from 21.8 to 47 mV (nominal core decks). The system bench
+at ss_cold ended its calibration at code -15 with 9 read errors (signoff
+sim, nominal latch). A PMOS now precharges the tail to VVDD, and the
+equalizer shares its gate, which a NOR of PCS_N and SAE_I pulls low only
+once the tail is off. Code 8 at tt then flipped at 45.2 mV firing every
+4.5 ns and at 44.4 mV every 12.5 ns (scratch core deck).
+
+With the tail starting at VVDD the step no longer followed the pair width
+or the length of the long trim device. Scratch core decks at code 8 gave
+the steps below, in mV a unit.
+
+.. list-table:: Step a unit with the tail precharged
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Variant
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Long device L 1.0 um, latch PMOS 2.0 um
+     - 4.1
+     - 5.7
+     - 7.1
+   * - Long device L 0.3, 0.5 and 1.6 um
+     - 4.3, 4.0, 4.3
+     - 6.5, 5.7, 6.5
+     - 9.2, 7.4, 8.5
+   * - Input pair 2 x 2.0 and 2 x 2.5 um a side
+     - 4.1, 4.0
+     - 5.6, 5.5
+     - 6.9, 6.7
+   * - Tail device 0.5 um
+     - unresolved
+     - 4.6
+     - 5.7
+   * - 6 and 10 fF more on each latch node
+     - 3.0, unresolved
+     - 4.4, 3.9
+     - 5.7, 5.2
+   * - Latch PMOS 4.0 and 6.0 um
+     - 3.6, 3.2
+     - 4.9, not run
+     - 6.0, 5.3
+
+Latch PMOS of 6.0 um are the design. They load both nodes, which sets the
+step, and speed the regeneration that extra capacitance alone would slow.
+
+1.10 Read energy with the trim units
+------------------------------------
+
+The trim units load the tail with about 45 fF of always-on channel and put
+their gate switches on the latch nodes. The energy bench gave 262 fJ at tt
+(signoff sim), against 196 fJ before, and the read time at ss_cold grew to
+1.36 ns. The row stays open.
+
 2 Benches
 =========
 
@@ -100,43 +236,3 @@ input and one output vector, because the Verilator shim orders separate
 ports itself. Icarus still runs the logic tests. A log line of either fault
 fails the bench.
 
-1.6 Calibration that repeated its last decision
------------------------------------------------
-
-The first system run at tt (system bench, signoff sim) read back every cell
-correctly, but the calibration ended at +15 in the written case and -15 in
-the long-sleep case, with DOUT unchanged through all 15 firings of each.
-The set-reset latch was two NAND gates on SO_T and SO_C, and the gate
-capacitance that a NAND input shows depends on the state of the other
-input. In a scratch core deck at tt the decision flipped between +5 and
-+15 mV of bitline split with Q low, and between -15 and -5 mV with Q high,
-so the latch repeated its previous result over more than the full trim
-range. Each latch node now drives its own inverter, whose load does not
-depend on DOUT, and a NOR set-reset latch follows. The same deck then flips
-between -2 and +2 mV in either state.
-
-1.7 Trim units that acted the wrong way or remembered
------------------------------------------------------
-
-The first trim unit was a leg on the latch node with the gate of the input
-nFET, and a long switch (0.15/1.0 um) to the tail, as planned. A scratch
-core deck at tt found the flip point of the latch against bitline split for
-each code. With the T-side units on, the latch favoured SO_T by 0.55 mV a
-unit, 8 mV at full scale, which is the sign that makes the search run away
-to code 15, and far short of the range. In a deck that fires eight times in
-a row, a split of 3 mV could not move the latch off its last decision: the
-middle node of every unit that is off floats on the latch node through its
-leg and keeps the charge of the last decision.
-
-The unit is now a short switch (0.3/0.13 um) on the latch node and a leg
-(0.15/0.5 um) with the gate of the input nFET to the tail. An off unit's
-middle node then sits on the shared tail. A T-side unit makes SO_T lose,
-which cancels an offset that makes SO_T win, as the logic assumes. The
-scratch decks gave 2.7 mV for the first unit and 28 mV at full scale at tt,
-3.9 and 44 mV at ff_hot, and the eight-firing deck followed splits of
-1.5 mV of either sign.
-
-At ss_cold the same decks gave about 1 mV a unit and 9.5 mV at full scale.
-Both latch nodes fall to about 0.48 V before they part, where neither pair
-has much gain at 1.08 V and -20 C, and the units hardly move the decision.
-This is not fixed in this cut.

@@ -134,6 +134,67 @@ Each was worked through the design as it stands, with the result below.
    * - R5
      - No check holds the trim range to four sigma of the pre-trim offset.
      - still open
-     - The offset bench prints the range on each side and the pre-trim
-       offset of every sample, but nothing compares them yet.
+     - The offset bench prints the pre-trim offset and the trim step of
+       every sample, but nothing compares 15 steps with four sigma yet.
      - signoff/pending
+
+3 Review of the changes
+=======================
+
+The design departed from the plan in five places: the final stages of
+PCB_N and RSEL_N, the trim unit, a latch-node equalizer, the latch-node
+buffers ahead of a NOR set-reset latch, and a calibration logic that PD
+clears without a clock. A reviewer who had no part in the design read the
+specification, the plan, its first review and the netlists of the changes,
+and ran nominal decks of the core and control block at single corners. The
+table gives each finding as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix or reason
+     - Covered by
+   * - C1
+     - At ss_cold full scale moved the flip by 21.8 mV, short of four
+       sigma of the input pair alone (25 mV), and the step spread 3.2:1
+       between ff_hot and ss_cold.
+     - fixed
+     - With the tail precharged (C2) and latch PMOS of 6.0 um, scratch
+       core decks give 3.25 mV a unit at ss_cold and 5.3 mV at ff_hot,
+       1.6:1, and 49 mV of full scale at ss_cold.
+     - offset bench, trim_step_mv; R5 for the comparison with sigma
+   * - C2
+     - The tail floated in precharge, so a code of 8 at tt flipped at
+       23.4 mV after 2 ns of precharge and 38.5 mV after a long idle.
+     - fixed
+     - A PMOS precharges the tail to VVDD once SAE_I is low. Code 8 at tt
+       flips at 45.2 mV firing every 4.5 ns and 44.4 mV every 12.5 ns.
+     - design notes 1.9
+   * - C3
+     - The equalizer turned on 270 ps before the tail turned off and
+       shorted the decided latch, 9 fJ a read.
+     - fixed
+     - The equalizer and the tail precharge share a gate that a NOR of
+       PCS_N and SAE_I pulls low only once the tail is off.
+     - energy bench
+   * - C4
+     - A PMOS pass cannot pull a unit gate below about 0.44 V, so the units
+       that are on keep drawing 5 uA from the winning node until the
+       precharge, about 6 fJ a read at tt.
+     - still open
+     - A transmission gate would cost an nFET a unit. The read energy row
+       is open for larger reasons.
+     - signoff/pending
+   * - C5
+     - In power-down the footer's drain leaks to 0.17 V at ff_hot, so the
+       sg13_lv NMOS of each final stage holds 1.15 V, against the rule
+       that no sg13_lv device holds a supply across it. The current is
+       0.82 nA for the whole control block.
+     - still open
+     - The comments now say so. An sg13_hv pull-down would keep to the
+       rule at the cost of the PCB_N fall time.
+     - powerdown bench; signoff/pending

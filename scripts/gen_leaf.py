@@ -20,7 +20,7 @@ PITCH_X = 300
 PITCH_Y = 260
 PER_ROW = 8
 CHAIN_L = 0.13
-SLOW_L = 0.25
+SLOW_L = 0.13
 
 
 # ----------------------------------------------------------------------------
@@ -161,19 +161,26 @@ def core():
           note="carries the split to the latch in 30 ps")
     s.mos("MS6", "pmos", "SL_C", "ISO", "SO_C", "VVDD", 0.6, 0.13)
 
-    s.section("latch-node equalize")
-    s.mos("MSE", "pmos", "SO_T", "PCS_N", "SO_C", "VVDD", 0.3, 0.13,
-          note="the tail recharges through the pair and would unbalance the nodes")
+    # The tail would float in precharge and recharge through the pair for as
+    # long as the latch idles, which moved the trim step by half. It is now
+    # precharged, and the latch nodes equalized, once SAE_I is low.
+    s.section("latch precharge, after the tail is off")
+    s.nor2("LP", "PCS_N", "SAE_I", "LP", "VVDD", wn=0.15, wp=0.3)
+    s.inv("LPN", "LP", "LP_N", "VVDD", wn=0.15, wp=0.3)
+    s.mos("MSE", "pmos", "SO_T", "LP_N", "SO_C", "VVDD", 0.3, 0.13,
+          note="levels the nodes that the tail recharge left apart")
+    s.mos("MSP", "pmos", "TAIL", "LP_N", "VVDD", "VVDD", 0.3, 0.13,
+          note="tail at VVDD before every firing")
 
     s.section("latch, input pair as two instances a side")
     for half in "AB":
         s.mos(f"MS1{half}", "nmos", "SO_T", "SO_C", "TAIL", "VSS", 1.5, 0.26,
               note="L 0.26 and 3 um in all for 8 mV sigma" if half == "A" else None)
         s.mos(f"MS2{half}", "nmos", "SO_C", "SO_T", "TAIL", "VSS", 1.5, 0.26)
-    s.mos("MS3", "pmos", "SO_T", "SO_C", "VVDD", "VVDD", 2.0, 0.13,
-          note="pulls the winning node back from its dip, 0.55 V at ss_cold")
-    s.mos("MS4", "pmos", "SO_C", "SO_T", "VVDD", "VVDD", 2.0, 0.13)
-    s.mos("MS7", "nmos", "TAIL", "SAE_I", "VSS", "VSS", 1.0, 0.13,
+    s.mos("MS3", "pmos", "SO_T", "SO_C", "VVDD", "VVDD", 6.0, 0.13,
+          note="its load on the nodes holds the trim step to 5.4 mV at ff_hot")
+    s.mos("MS4", "pmos", "SO_C", "SO_T", "VVDD", "VVDD", 6.0, 0.13)
+    s.mos("MS7", "nmos", "TAIL", "SAE_I", "VSS", "VSS", 1.25, 0.13,
           note="limits the firing current, so the trim step holds over corners")
 
     # A unit is a short nFET beside the input nFET of its side, gate switched
@@ -198,14 +205,14 @@ def core():
                 s.mos(f"MU{side}{bit}_{unit}", "nmos", same, gate, mid, "VSS", 0.15, 0.13,
                       note="small gate, little tail coupling" if first else None)
                 s.mos(f"MR{side}{bit}_{unit}", "nmos", mid, "VVDD", "TAIL", "VSS", UNIT_W, UNIT_L,
-                      note="sets about 3 mV a unit at tt" if first else None)
+                      note="L near the least step, 0.5 to 1.0 um" if first else None)
 
     # A set-reset latch on the latch nodes loads them by its stored state
     # and gave 10 mV of hysteresis, so each node drives an equal inverter.
     s.section("latch node buffers, equal loads whatever DOUT holds")
-    s.inv("BT", "SO_T", "ST", "VVDD", wn=0.6, wp=0.3,
-          note="threshold near 0.45 V, under the dip of the winning node")
-    s.inv("BC", "SO_C", "SC", "VVDD", wn=0.6, wp=0.3)
+    s.inv("BT", "SO_T", "ST", "VVDD", wn=1.2, wp=0.6,
+          note="threshold near 0.5 V, under the dip of the winning node")
+    s.inv("BC", "SO_C", "SC", "VVDD", wn=1.2, wp=0.6)
 
     s.section("set-reset latch, set by SO_C falling")
     s.nor2("SRQ", "ST", "QB", "Q", "VVDD", wn=0.3, wp=0.8)
@@ -251,12 +258,14 @@ def ctrl():
     # VVDD and it then holds its output at VDDP with no voltage across it.
     # The pull-down stacks an hv footer that PD turns off, and an hv keeper
     # forces the output high whatever the collapsed rail leaves on the gate.
+    # In power-down the footer's drain leaks down to about 0.2 V, so the lv
+    # NMOS above it holds most of VDDP, off and in series with the footer.
     s.section("bitline precharge, final stage forced high by PD")
     s.mos("MPPCB", "pmos", "PCB_N", "CLK_I", "VDDP", "VDDP", 1.5, 0.13,
           note="releases 12 precharge gates within 60 ps")
     s.mos("MNPCB", "nmos", "PCB_N", "CLK_I", "PCB_X", "VSS", 0.8, 0.13)
     s.mos("MFPCB", "hvnmos", "PCB_X", "PD_N", "VSS", "VSS", 2.0, 0.45,
-          note="hv footer, holds the supply in power-down")
+          note="hv footer, limits the leakage in power-down")
     s.mos("MKPCB", "hvpmos", "PCB_N", "PD_N", "VDDP", "VDDP", 0.3, 0.4,
           note="hv keeper, on in power-down only")
 
