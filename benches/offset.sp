@@ -98,7 +98,8 @@ xrc3  trim_c3 lc3   vvdd 0 sg13g2_buf_1
 
 xload dout_l dout vddl 0 sg13g2_buf_1
 
-.ic v(dout)=0
+* the set-reset latch starts holding a 0
+.ic v(xcore.q)=0 v(xcore.qb)={vdd}
 
 .if (calibrating == 1)
 

@@ -99,7 +99,13 @@ meas tran blt_entry find v(blt0) at=$&settled
 meas tran blt_end find v(blt0) at=$&stop
 meas tran blc_entry find v(blc0) at=$&settled
 meas tran blc_end find v(blc0) at=$&stop
-let periphery = (-supply_p + into_periphery)*1e9
+* a bitline current that flows out of the periphery was drawn from VDDP
+* already, so it never lowers the figure
+let counted = into_periphery
+if into_periphery < 0
+  let counted = 0
+end
+let periphery = (-supply_p + counted)*1e9
 let vddp_part = -supply_p*1e9
 let bitline_part = into_periphery*1e9
 let drift_t = (blt_end - blt_entry)*1e3

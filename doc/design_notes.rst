@@ -199,13 +199,61 @@ the steps below, in mV a unit.
 Latch PMOS of 6.0 um are the design. They load both nodes, which sets the
 step, and speed the regeneration that extra capacitance alone would slow.
 
-1.10 Read energy with the trim units
+1.10 Read time at ss_cold with the tail precharged
+--------------------------------------------------
+
+The tail now falls from VVDD before the pair conducts, and the 6.0 um latch
+PMOS load the nodes, so the read time at ss_cold went from 1.36 ns to
+1.58 ns (read bench, signoff sim), over the 1.5 ns limit. SAE_I to DOUT
+took 0.92 ns for a 1 and 1.03 ns for a 0. The changes below were each run
+with the read bench at ss_cold (signoff sim) and a scratch core deck for
+the step at code 8.
+
+.. list-table:: Read time at ss_cold and step a unit
+   :header-rows: 1
+   :widths: 46 18 12 12 12
+
+   * - Change, each on top of the row before unless noted
+     - Read time
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Tail delay inverters of L 0.13 um in place of 0.25 um
+     - 1.503 ns
+     - 3.25
+     - 4.4
+     - 5.3
+   * - Set-reset NOR PMOS of 1.6 um in place of 0.8 um (not kept)
+     - 1.561 ns
+     - not run
+     - not run
+     - not run
+   * - Latch-node buffers of 1.2/0.6 um in place of 0.6/0.3 um
+     - 1.464 ns
+     - 3.06
+     - 4.23
+     - 5.04
+   * - Tail device of 1.5 um in place of 1.0 um
+     - 1.374 ns
+     - 3.40
+     - 4.70
+     - 5.64
+   * - Tail device of 1.25 um instead
+     - 1.408 ns
+     - 3.25
+     - 4.49
+     - 5.37
+
+The last row is the design. A wider tail fires sooner and moves the step
+up, so 1.25 um balances the read time against the residual at ff_hot.
+
+1.11 Read energy with the trim units
 ------------------------------------
 
 The trim units load the tail with about 45 fF of always-on channel and put
 their gate switches on the latch nodes. The energy bench gave 262 fJ at tt
-(signoff sim), against 196 fJ before, and the read time at ss_cold grew to
-1.36 ns. The row stays open.
+(signoff sim), against 196 fJ before. With the tail precharged to VVDD and
+the 6.0 um latch PMOS it gave 289 fJ. The row stays open.
 
 2 Benches
 =========

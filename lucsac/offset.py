@@ -43,7 +43,10 @@ TFIRE         = 0.5e-9
 FIRE_PERIOD   = 4.5e-9
 FIRE_LOW      = 2.5e-9
 EARLY         = 0.1e-9    # decision read this long before CLK rises
-TRAN          = "tran 5p {stop:.6g} 0 50p"
+# Some mismatch draws at ss_cold leave ngspice no operating point, so every
+# transient starts from zero with the supplies on. The wake burst and the
+# warm-up firings settle the core before any decision is used.
+TRAN          = "tran 5p {stop:.6g} 0 50p uic"
 
 PARAMETERS    = {"tclk": TCLK, "tstart": TSTART, "wake_edges": WAKE_EDGES,
                  "wake_period": WAKE_PERIOD, "tfire": TFIRE,
@@ -307,11 +310,14 @@ def calibrate(deck, run, vdd):
                     f"wrdata {data.name} " + " ".join(f"v({name})" for name in CAL_VECTORS))
     finally:
         status = session.close()
-    failure = logic_failed(session.text())
+    log = session.text()
+    failure = logic_failed(log)
     if failure:
         raise BenchError(f"the logic did not run: {failure}")
     if status != 0:
         raise BenchError(f"ngspice exited {status} in the calibration")
+    if "simulation(s) aborted" in log or not data.is_file():
+        raise BenchError("the calibration transient failed; see calibration.log")
     table = read_table(data, CAL_VECTORS)
     if table["time"][-1] < CAL_STOP * (1 - 1e-6):
         raise BenchError(f"the calibration transient stopped at {table['time'][-1]:.4g} s")

@@ -12,13 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lucsac_cal.sv"
 BENCH = ROOT / "tests" / "cases" / "cal_wake_tb.sv"
+SYNC_CLEAR = ROOT / "tests" / "faults" / "sync_clear.patch"
 
 SUMMARY = re.compile(r"^cal_wake_tb: (\d+) failures$", re.MULTILINE)
-
-# Deliberate test bug: the state registers sample PD on the clock instead of
-# clearing asynchronously, so a power-down that no clock edge sees is lost.
-ASYNC_CLEAR = "always_ff @(posedge CLK or negedge clear_n)"
-SYNC_CLEAR = "always_ff @(posedge CLK)"
 
 
 # ----------------------------------------------------------------------------
@@ -63,12 +59,14 @@ def test_wake_cases(tmp_path):
 
 
 def test_bench_sees_synchronous_clear(tmp_path):
-    source = RTL.read_text()
-    assert source.count(ASYNC_CLEAR) == 1, "register block not found in the RTL"
-    faulty = tmp_path / "lucsac_cal.sv"
-    faulty.write_text(source.replace(ASYNC_CLEAR, SYNC_CLEAR))
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / RTL.name)
+    applied = subprocess.run([tool("patch"), "-p1", "-d", str(copy), "-i", str(SYNC_CLEAR)],
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    failures, failed, run = run_bench(tmp_path, faulty)
+    failures, failed, run = run_bench(tmp_path, copy / "rtl" / RTL.name)
     assert failures > 0
     assert run.returncode != 0
     assert any(line.startswith("FAIL case 2 ") for line in failed), "\n".join(failed)
