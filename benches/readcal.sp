@@ -78,8 +78,16 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 + trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
 + dout dout_l vdda vddp vddl 0 lucsac_column
 
+* Many mismatch draws at ss_cold leave ngspice no operating point of the
+* whole column, so the transients start from these states with the
+* supplies on, and cycle 0 settles the rest before the first read.
 .include $ROOT/benches/column_ic.sp
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
+.ic v(xcol.vvdd)={vdd} v(xcol.xheader.pd_n)={vdd} v(xcol.xctrl.pd_n)={vdd}
+.ic v(xcol.blt0)={vdd} v(xcol.blt1)={vdd} v(xcol.blt2)={vdd} v(xcol.blt3)={vdd}
+.ic v(xcol.blc0)={vdd} v(xcol.blc1)={vdd} v(xcol.blc2)={vdd} v(xcol.blc3)={vdd}
+.ic v(xcol.xcore.sl_t)={vdd} v(xcol.xcore.sl_c)={vdd}
+.ic v(xcol.xcore.so_t)={vdd} v(xcol.xcore.so_c)={vdd} v(xcol.xcore.tail)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.iso) v(xcol.sae_i)
 
@@ -107,7 +115,7 @@ let value = 0.3*vdd_run
 set low = $&value
 
 * pass 1 fires late and finds when each split reaches 30 mV
-tran 2p $stop 0 20p
+tran 2p $stop 0 20p uic
 rusage time
 let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
 meas tran t30_one when split=0.03 rise=1 from=$start1
@@ -138,7 +146,7 @@ repeat 3
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
-  tran 2p $stop 0 20p
+  tran 2p $stop 0 20p uic
   rusage time
   let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
   meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
@@ -197,7 +205,7 @@ alterparam pin_c1 = $&wrong_c
 alterparam pin_c2 = $&wrong_c
 alterparam pin_c3 = $&wrong_c
 reset
-tran 2p $stop 0 20p
+tran 2p $stop 0 20p uic
 rusage time
 meas tran level_one find v(dout) at=$end1
 meas tran level_zero find v(dout) at=$end2

@@ -245,7 +245,10 @@ the step at code 8.
      - 5.37
 
 The last row is the design. A wider tail fires sooner and moves the step
-up, so 1.25 um balances the read time against the residual at ff_hot.
+up, so 1.25 um balances the read time against the residual at ff_hot. With
+the shorter tail delay, ISO to SAE_I is 121 ps at ff_hot, 175 ps at tt and
+295 ps at ss_cold in a calibration firing (scratch core deck), against the
+150 ps of the plan.
 
 1.11 Read energy with the trim units
 ------------------------------------
@@ -253,7 +256,33 @@ up, so 1.25 um balances the read time against the residual at ff_hot.
 The trim units load the tail with about 45 fF of always-on channel and put
 their gate switches on the latch nodes. The energy bench gave 262 fJ at tt
 (signoff sim), against 196 fJ before. With the tail precharged to VVDD and
-the 6.0 um latch PMOS it gave 289 fJ. The row stays open.
+the 6.0 um latch PMOS it gave 289 fJ, and 296 fJ with the latch-node
+buffers and tail device of 1.10. The row stays open.
+
+1.12 Residual offset at ff_hot
+------------------------------
+
+The offset bench at ff_hot (signoff sim, 20 seeds) gave a worst residual of
+6.17 mV against the 6 mV limit, with a step of 5.21 to 5.45 mV. In that seed
+the offset with code 2 was about 0.4 mV, the majority of three firings
+judged it flipped, and the search kept code 1, one step away. The search
+can always leave up to one step, so the step at ff_hot has to come down to
+about 4.5 mV. Every change tried in 1.9 and 1.10 that lowered it either
+slowed the read at ss_cold past its limit or failed to resolve there. The
+row stays open.
+
+1.13 Reads at 500 MHz
+---------------------
+
+At tclk_ns = 2.0 the system bench read back wrong data at tt (19 errors,
+code -15), ss_cold, sf_cold and fs_hot (20 errors each), and right data at
+ff_hot (signoff sim). The cause was not traced. The precharge phase is
+then 1 ns, which section 1.8 found too short before the tail was
+precharged, and the evaluation phase of 1 ns is shorter than WL to DOUT at
+ss_cold. Only the stretch
+row of the wake at 500 MHz uses this clock, and it counts to the first
+correct read, so it prints 26 cycles at tt while later reads fail. This is
+not fixed in this cut.
 
 2 Benches
 =========

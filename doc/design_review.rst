@@ -105,8 +105,11 @@ Each was worked through the design as it stands, with the result below.
        passes every row.
      - still open
      - The offset bench runs the logic in the loop on the core with each
-       mismatch draw. A system run with fixed draws of about +15 and
-       -15 mV is not built.
+       mismatch draw. Its seeds gave pre-trim offsets of -11.6 to +11.2 mV
+       and codes of both signs, so both trim sides are driven by the logic
+       on transistors. The column wiring from the logic to the core is
+       still run only by the nominal system bench, and a system run with
+       fixed draws of about +15 and -15 mV is not built.
      - offset bench; signoff/pending
    * - R2
      - The split is read while the isolation gates still conduct, so the

@@ -306,7 +306,7 @@ def ctrl():
     s.nor2("ISO", "CLK_I", "FIRE_N", "ISO", "VVDD", wn=0.3, wp=1.2,
            note="low at once when CLK rises")
 
-    s.section("tail enable, 150 ps or more after ISO")
+    s.section("tail enable, 120 ps or more after ISO")
     for stage in range(2):
         a = "ISO" if stage == 0 else f"SD{stage}"
         s.inv(f"SD{stage}", a, f"SD{stage + 1}", "VVDD", wn=0.15, wp=0.3, l=SLOW_L,
