@@ -39,14 +39,18 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 
 Every figure below comes from the schematic, with estimated wire loads, and
 was made by `signoff sim signoff/lucsac.toml BENCH --corner CORNER` on
-2026-12-24, one run for each bench and corner, on the design of commit
-2d32335. Sampled rows give the worst of seeds 1 to 20. CI runs the same
+2026-12-24, one run for each bench and corner, on the circuit of commit
+2d32335, which later commits left unchanged. The offset runs at ss_cold and
+ff_hot and the readcal runs at ss_cold, sf_cold and fs_hot started their
+transients from set states, as the benches do now. The other offset and
+readcal runs started from the operating point, which failed for one seed
+at ss_cold. Sampled rows give the worst of seeds 1 to 20. CI runs the same
 benches with `signoff run`, and its log is the record of each landing.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset, worst of 20 seeds (offset) | 6 mV | 4.98 | OFFSET_SS | 6.17 | 3.44 | 4.98 | missed at ff_hot |
-| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | RC_TT | RC_SS | RC_FF | RC_SF | RC_FS | RC_STATUS |
+| Residual offset, worst of 20 seeds (offset) | 6 mV | 4.98 | 3.28 | 6.17 | 3.44 | 4.98 | missed at ff_hot |
+| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 in 19, seed 16 fails | 0 | 0 in 19, seed 16 fails | 0 | open |
 | Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.821 | 1.408 | 0.587 | 1.054 | 1.082 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Wake to first correct read, 250 MHz (system) | 40 cycles | 26 | 26 | 26 | 26 | 26 | met |
@@ -55,17 +59,20 @@ benches with `signoff run`, and its log is the record of each landing.
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
 
-The stretch rows are printed and gate nothing. The residual offset is above
-3 mV at every corner but sf_cold. At 500 MHz the system bench reads back
-wrong data at every corner but ff_hot, although the first read after the
-wake is right at tt, ff_hot and sf_cold (26 cycles).
+In seed 16 at ss_cold and sf_cold, full scale on the wrong side still read
+correctly, so the readcal bench could not show that it sees an offset there
+and exits non-zero, which signoff counts as a failed run. The stretch rows
+are printed and gate nothing. The residual offset is above the 3 mV stretch
+at every corner. At 500 MHz the system bench reads back wrong data at every
+corner but ff_hot, although the first read after the wake is right at tt,
+ff_hot and sf_cold (26 cycles).
 
 Other figures of the same runs, for the datasheet to come:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Pre-trim offset sigma over 20 seeds, mV | 6.16 | PRE_SS | 6.56 | 5.88 | 6.03 |
-| Trim step, mV a unit | 4.36 to 4.56 | STEP_SS | 5.21 to 5.45 | 3.30 to 3.48 | 4.27 to 4.50 |
+| Pre-trim offset sigma over 20 seeds, mV | 6.16 | 6.07 | 6.56 | 5.88 | 6.03 |
+| Trim step, mV a unit | 4.36 to 4.56 | 3.15 to 3.39 | 5.21 to 5.45 | 3.30 to 3.48 | 4.27 to 4.50 |
 | Read energy of that corner's read bench, fJ | 296 | 210 | 402 | 220 | 238 |
 
 signoff/pending lists every row that is not met and every part that is not
@@ -123,7 +130,7 @@ The figures below are the range over the runs of section 2.
 |---|---|---|---|
 | system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 260 to 360 s |
 | offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 88 to 138 s a seed |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | RC_CPU a seed |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 81 to 165 s a seed |
 | read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 81 to 152 s |
 | powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 9 s |
 
