@@ -79,8 +79,10 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 + dout dout_l vdda vddp vddl 0 lucsac_column
 
 * Many mismatch draws at ss_cold leave ngspice no operating point of the
-* whole column, so the transients start from these states with the
-* supplies on, and cycle 0 settles the rest before the first read.
+* whole column. lucsac/readcal.py then reruns the deck with its transients
+* started from these states (uic), and cycle 0 settles the rest before the
+* first read. The operating point comes first, because at ff_hot a start
+* with the supplies stepping on stops the transient.
 .include $ROOT/benches/column_ic.sp
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 .ic v(xcol.vvdd)={vdd} v(xcol.xheader.pd_n)={vdd} v(xcol.xctrl.pd_n)={vdd}
@@ -115,7 +117,7 @@ let value = 0.3*vdd_run
 set low = $&value
 
 * pass 1 fires late and finds when each split reaches 30 mV
-tran 2p $stop 0 20p uic
+tran 2p $stop 0 20p
 rusage time
 let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
 meas tran t30_one when split=0.03 rise=1 from=$start1
@@ -146,7 +148,7 @@ repeat 3
   alterparam tsae1 = $sae_one
   alterparam tsae2 = $sae_zero
   reset
-  tran 2p $stop 0 20p uic
+  tran 2p $stop 0 20p
   rusage time
   let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
   meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
@@ -205,7 +207,7 @@ alterparam pin_c1 = $&wrong_c
 alterparam pin_c2 = $&wrong_c
 alterparam pin_c3 = $&wrong_c
 reset
-tran 2p $stop 0 20p uic
+tran 2p $stop 0 20p
 rusage time
 meas tran level_one find v(dout) at=$end1
 meas tran level_zero find v(dout) at=$end2

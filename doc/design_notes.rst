@@ -313,3 +313,16 @@ input and one output vector, because the Verilator shim orders separate
 ports itself. Icarus still runs the logic tests. A log line of either fault
 fails the bench.
 
+
+2.4 No operating point with mismatch
+------------------------------------
+
+With mismatch at ss_cold, ngspice found no operating point for one seed of
+the offset bench and for 15 of 20 seeds of the whole column in the readcal
+bench, and the runs stopped (signoff sim). The offset bench now starts its
+transients from zero with the supplies on, followed by the wake burst and
+two warm-up firings. Starting the column reads the same way stopped 12
+seeds at ff_hot at the first time step, where the supplies step on against
+the VDDP branch (CI run of commit 495c18e). The readcal bench therefore
+starts from the operating point, and reruns from set states of the rail,
+bitlines, sense lines, latch nodes and PD_N only where that fails.

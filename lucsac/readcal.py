@@ -17,6 +17,8 @@ DECK = ROOT / "benches" / "readcal.sp"
 
 PINS   = re.compile(r"^\.param pin_t0=0 .*\n\.param pin_c0=0 .*\n", re.M)
 WRONG  = re.compile(r"^\.param wrong_t=0 wrong_c=1\n", re.M)
+TRAN   = re.compile(r"^(\s*tran \S+ \S+ \S+ \S+)\s*$", re.M)
+NO_OPERATING_POINT = "Transient op failed"
 RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)\s*$",
                     re.M)
 
@@ -75,18 +77,35 @@ def parse(log):
 # Bench
 # ----------------------------------------------------------------------------
 
-def read_column(run, code):
-    deck = run / "readcal_column.sp"
-    deck.write_text(column_deck(DECK.read_text(), code, os.environ["SIGNOFF_HEADER"],
-                                os.environ["SIGNOFF_NETLIST"]))
-    log_path = run / "readcal_column.log"
+def from_set_states(deck):
+    """The deck with every transient started from its .ic states (uic)."""
+    text, found = TRAN.subn(r"\1 uic", deck)
+    if found == 0:
+        raise BenchError("the read deck has no transient to start from set states")
+    return text
+
+
+def simulate(run, name, text):
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log_path = run / f"{name}.log"
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=spice_environment(),
                                 stdout=log, stderr=subprocess.STDOUT).returncode
-    text = log_path.read_text(errors="replace")
+    return status, log_path.read_text(errors="replace")
+
+
+def read_column(run, code):
+    text = column_deck(DECK.read_text(), code, os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"])
+    status, log = simulate(run, "readcal_column", text)
+    if NO_OPERATING_POINT in log:
+        print("readcal: no operating point, so the reads start from set states",
+              file=sys.stderr)
+        status, log = simulate(run, "readcal_column_uic", from_set_states(text))
     if status != 0:
         raise BenchError(f"ngspice exited {status} in the reads")
-    return parse(text)
+    return parse(log)
 
 
 def main():

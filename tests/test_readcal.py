@@ -6,7 +6,7 @@ import pytest
 
 from lucsac.measure import MeasureError
 from lucsac.offset import BenchError
-from lucsac.readcal import column_deck, parse, pin_lines, wrong_side
+from lucsac.readcal import column_deck, from_set_states, parse, pin_lines, wrong_side
 
 TEMPLATE = """* title
 .include $ROOT/spice/lucsac_column.sp
@@ -59,6 +59,18 @@ def test_deck_without_pin_lines_fails(monkeypatch):
         column_deck(TEMPLATE.replace(".param pin_t0=0", ".param pin_x0=0"), 1, "h", "n")
     with pytest.raises(BenchError):
         column_deck(TEMPLATE.replace(".param wrong_t=0 wrong_c=1\n", ""), 1, "h", "n")
+
+
+def test_set_states_start_every_transient():
+    deck = "tran 2p $stop 0 20p\nrepeat 3\n  tran 2p $stop 0 20p\nend\nmeas tran x find v(a) at=1n\n"
+    assert from_set_states(deck) == ("tran 2p $stop 0 20p uic\nrepeat 3\n"
+                                     "  tran 2p $stop 0 20p uic\nend\n"
+                                     "meas tran x find v(a) at=1n\n")
+
+
+def test_set_states_need_a_transient():
+    with pytest.raises(BenchError):
+        from_set_states("op\nmeas tran x find v(a) at=1n\n")
 
 
 # ----------------------------------------------------------------------------

@@ -40,17 +40,19 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 Every figure below comes from the schematic, with estimated wire loads, and
 was made by `signoff sim signoff/lucsac.toml BENCH --corner CORNER` on
 2026-12-24, one run for each bench and corner, on the circuit of commit
-2d32335, which later commits left unchanged. The offset runs at ss_cold and
-ff_hot and the readcal runs at ss_cold, sf_cold and fs_hot started their
-transients from set states, as the benches do now. The other offset and
-readcal runs started from the operating point, which failed for one seed
-at ss_cold. Sampled rows give the worst of seeds 1 to 20. CI runs the same
+2d32335, which later commits left unchanged. The `signoff run` of CI on a
+clean clone of commit 495c18e gave the same figures for every row it
+measured. It gave no value for the calibrated reads in 12 seeds at ff_hot,
+where the reads then started from set states and ngspice stopped. The
+readcal bench now starts from the operating point and falls back to set
+states only where there is none, and its ff_hot and ss_cold figures are
+from that version. Sampled rows give the worst of seeds 1 to 20. CI runs the same
 benches with `signoff run`, and its log is the record of each landing.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Residual offset, worst of 20 seeds (offset) | 6 mV | 4.98 | 3.28 | 6.17 | 3.44 | 4.98 | missed at ff_hot |
-| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 in 19, seed 16 fails | 0 | 0 in 19, seed 16 fails | 0 | open |
+| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 in 17, seeds 3, 5, 16 fail | 0 | 0 in 19, seed 16 fails | 0 | open |
 | Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.821 | 1.408 | 0.587 | 1.054 | 1.082 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Wake to first correct read, 250 MHz (system) | 40 cycles | 26 | 26 | 26 | 26 | 26 | met |
@@ -59,8 +61,8 @@ benches with `signoff run`, and its log is the record of each landing.
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
 
-In seed 16 at ss_cold and sf_cold, full scale on the wrong side still read
-correctly, so the readcal bench could not show that it sees an offset there
+In seeds 3, 5 and 16 at ss_cold and seed 16 at sf_cold, full scale on the
+wrong side still read correctly, so the readcal bench could not show that it sees an offset there
 and exits non-zero, which signoff counts as a failed run. The stretch rows
 are printed and gate nothing. The residual offset is above the 3 mV stretch
 at every corner. At 500 MHz the system bench reads back wrong data at every
@@ -128,7 +130,7 @@ The figures below are the range over the runs of section 2.
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 260 to 360 s |
+| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 243 to 403 s |
 | offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 88 to 138 s a seed |
 | readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 81 to 165 s a seed |
 | read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 81 to 152 s |
