@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lucsac_bitcell lucsac_colpre lucsac_header lucsac_core lucsac_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lucsac.toml
+CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml
 
 .PHONY: all netlists rtl run test pytest signoff clean
 .DELETE_ON_ERROR:
@@ -82,8 +83,19 @@ run: all
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run side by side, each with its own log, which is
+# printed once both are done. Either one failing fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 test: all pytest signoff
 

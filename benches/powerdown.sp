@@ -16,6 +16,39 @@
 .csparam tsleep={tsleep}
 
 * ----------------------------------------------------------------------------
+* Column, with ammeters between the array and the periphery
+* ----------------------------------------------------------------------------
+
+xcore pblt0 pblt1 pblt2 pblt3 pblc0 pblc1 pblc2 pblc3
++ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
++ wd_t wd_c pcs_n iso sae_i
++ trim_v trim_v trim_v trim_v trim_v trim_v trim_v trim_v
++ pd dout vvdd vddp 0 lucsac_core
+
+xctrl clk low low low low low cal_v pd pcb_n pcs_n
++ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
++ wd_t wd_c iso sae_i vvdd vddp 0 lucsac_ctrl
+
+xheader pd vddp vvdd 0 lucsac_header
+
+xarray low low low low low low low low low low low low low low low low
++ blt0 blt1 blt2 blt3 blc0 blc1 blc2 blc3 vdda 0 lucsac_array
+
+vmt0 blt0 pblt0 0
+vmt1 blt1 pblt1 0
+vmt2 blt2 pblt2 0
+vmt3 blt3 pblt3 0
+vmc0 blc0 pblc0 0
+vmc1 blc1 pblc1 0
+vmc2 blc2 pblc2 0
+vmc3 blc3 pblc3 0
+
+xpre0 pcb_n pblt0 pblc0 vvdd vddp 0 lucsac_colpre
+xpre1 pcb_n pblt1 pblc1 vvdd vddp 0 lucsac_colpre
+xpre2 pcb_n pblt2 pblc2 vvdd vddp 0 lucsac_colpre
+xpre3 pcb_n pblt3 pblc3 vvdd vddp 0 lucsac_colpre
+
+* ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
@@ -36,39 +69,6 @@ vlow low_src 0 0
 xdclk clk_src clk vbench 0 bench_drive
 xdpd  pd_src  pd  vbench 0 bench_drive
 xdlow low_src low vbench 0 bench_drive
-
-* ----------------------------------------------------------------------------
-* Column, with ammeters between the array and the periphery
-* ----------------------------------------------------------------------------
-
-xarray low low low low low low low low low low low low low low low low
-+ blt0 blt1 blt2 blt3 blc0 blc1 blc2 blc3 vdda 0 lucsac_array
-
-vmt0 blt0 pblt0 0
-vmt1 blt1 pblt1 0
-vmt2 blt2 pblt2 0
-vmt3 blt3 pblt3 0
-vmc0 blc0 pblc0 0
-vmc1 blc1 pblc1 0
-vmc2 blc2 pblc2 0
-vmc3 blc3 pblc3 0
-
-xpre0 pcb_n pblt0 pblc0 vvdd vddp 0 lucsac_colpre
-xpre1 pcb_n pblt1 pblc1 vvdd vddp 0 lucsac_colpre
-xpre2 pcb_n pblt2 pblc2 vvdd vddp 0 lucsac_colpre
-xpre3 pcb_n pblt3 pblc3 vvdd vddp 0 lucsac_colpre
-
-xheader pd vddp vvdd 0 lucsac_header
-
-xctrl clk low low low low low cal_v pd pcb_n pcs_n
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
-+ wd_t wd_c iso sae_i vvdd vddp 0 lucsac_ctrl
-
-xcore pblt0 pblt1 pblt2 pblt3 pblc0 pblc1 pblc2 pblc3
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
-+ wd_t wd_c pcs_n iso sae_i
-+ trim_v trim_v trim_v trim_v trim_v trim_v trim_v trim_v
-+ pd dout vvdd vddp 0 lucsac_core
 
 * logic outputs are low in power-down
 xrcal  cal_v  low vvdd 0 sg13g2_buf_1

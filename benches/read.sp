@@ -16,6 +16,15 @@
 .csparam vdd_run={vdd}
 
 * ----------------------------------------------------------------------------
+* Column, untrimmed, awake
+* ----------------------------------------------------------------------------
+
+xcol wl0 wl1 low low low low low low low low low low low low low low
++ clk sae low low low low low low
++ low low low low low low low low
++ dout dout_l vdda vddp vddl 0 lucsac_column
+
+* ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
@@ -29,8 +38,10 @@ vbench vbench 0 {vdd}
 * ----------------------------------------------------------------------------
 
 * cycle 0 precharges, cycle 1 reads row 1 (a 1), cycle 2 reads row 0 (a 0),
-* and cycle 3 precharges after the second read
-vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+* and cycle 3 precharges after the second read. CLK is already high in the
+* operating point: with it low, ngspice found no operating point at ss_cold
+* once the core came first in the column.
+vclk clk_src 0 pulse({vdd} 0 {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {vdd}
 +                  {tsae1+150p} {vdd} {tsae1+180p} 0)
 vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {vdd}
@@ -44,15 +55,6 @@ xdwl0 wl0_src wl0  vbench 0 bench_drive
 xdwl1 wl1_src wl1  vbench 0 bench_drive
 xdsae sae_src sae  vbench 0 bench_drive
 xdlow low_src low  vbench 0 bench_drive
-
-* ----------------------------------------------------------------------------
-* Column, untrimmed, awake
-* ----------------------------------------------------------------------------
-
-xcol wl0 wl1 low low low low low low low low low low low low low low
-+ clk sae low low low low low low
-+ low low low low low low low low
-+ dout dout_l vdda vddp vddl 0 lucsac_column
 
 .include $ROOT/benches/column_ic.sp
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}

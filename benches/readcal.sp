@@ -10,18 +10,34 @@
 .include $ROOT/spice/lucsac_column.sp
 .include $ROOT/benches/drivers.sp
 
+* From the operating point the deck starts in the precharge of cycle 1, so
+* every time below is moved back by one cycle. lucsac/readcal.py sets skip
+* to 0 where it starts from set states, and cycle 0 then settles them.
+.param skip=1
 .param tclk=3n
-.param tsae1={2*tclk-0.3n}
-.param tsae2={3*tclk-0.3n}
+.param shift={skip*tclk}
+.param tsae1={2*tclk-0.3n-shift}
+.param tsae2={3*tclk-0.3n-shift}
 .param pin_t0=0 pin_t1=0 pin_t2=0 pin_t3=0
 .param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0
 .param wrong_t=0 wrong_c=1
 .csparam tclk={tclk}
+.csparam shift={shift}
 .csparam tsae1_late={tsae1}
 .csparam tsae2_late={tsae2}
 .csparam wrong_t={wrong_t}
 .csparam wrong_c={wrong_c}
 .csparam vdd_run={vdd}
+
+* ----------------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------------
+
+* first, so that its core draws the mismatch of the calibrating deck
+xcol wl0 wl1 low low low low low low low low low low low low low low
++ clk sae low low low low low low
++ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
++ dout dout_l vdda vddp vddl 0 lucsac_column
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -38,13 +54,13 @@ vbench vbench 0 {vdd}
 
 * cycle 0 precharges, cycle 1 reads row 1 (a 1) and cycle 2 row 0 (a 0); the
 * wordline falls 50 ps after ISO
-vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
-vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p} 0 {1.5*tclk+180p} {vdd}
+vclk clk_src 0 pulse({vdd} 0 {tclk/2} 30p 30p {tclk/2-30p} {tclk})
+vwl1 wl1_src 0 pwl(0 0 {1.5*tclk+150p-shift} 0 {1.5*tclk+180p-shift} {vdd}
 +                  {tsae1+150p} {vdd} {tsae1+180p} 0)
-vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p} 0 {2.5*tclk+180p} {vdd}
+vwl0 wl0_src 0 pwl(0 0 {2.5*tclk+150p-shift} 0 {2.5*tclk+180p-shift} {vdd}
 +                  {tsae2+150p} {vdd} {tsae2+180p} 0)
-vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {vdd} {2*tclk} {vdd} {2*tclk+30p} 0
-+                  {tsae2} 0 {tsae2+30p} {vdd} {3*tclk} {vdd} {3*tclk+30p} 0)
+vsae sae_src 0 pwl(0 0 {tsae1} 0 {tsae1+30p} {vdd} {2*tclk-shift} {vdd} {2*tclk+30p-shift} 0
++                  {tsae2} 0 {tsae2+30p} {vdd} {3*tclk-shift} {vdd} {3*tclk+30p-shift} 0)
 vlow low_src 0 0
 vpt0 pt0_src 0 {pin_t0*vdd}
 vpt1 pt1_src 0 {pin_t1*vdd}
@@ -69,15 +85,6 @@ xdpc1 pc1_src trim_c1 vbench 0 bench_drive
 xdpc2 pc2_src trim_c2 vbench 0 bench_drive
 xdpc3 pc3_src trim_c3 vbench 0 bench_drive
 
-* ----------------------------------------------------------------------------
-* Column
-* ----------------------------------------------------------------------------
-
-xcol wl0 wl1 low low low low low low low low low low low low low low
-+ clk sae low low low low low low
-+ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ dout dout_l vdda vddp vddl 0 lucsac_column
-
 * Many mismatch draws at ss_cold leave ngspice no operating point of the
 * whole column. lucsac/readcal.py then reruns the deck with its transients
 * started from these states (uic), and cycle 0 settles the rest before the
@@ -99,17 +106,17 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 
 .control
 set num_threads=1
-let value = 3*tclk + 0.6n
+let value = 3*tclk + 0.6n - shift
 set stop = $&value
-let value = 1.5*tclk
+let value = 1.5*tclk - shift
 set start1 = $&value
-let value = 2.5*tclk
+let value = 2.5*tclk - shift
 set start2 = $&value
 let value = vdd_run/5
 set fire = $&value
-let value = 2.5*tclk - 0.1n
+let value = 2.5*tclk - 0.1n - shift
 set end1 = $&value
-let value = 3*tclk + 0.5n
+let value = 3*tclk + 0.5n - shift
 set end2 = $&value
 let value = 0.7*vdd_run
 set high = $&value

@@ -12,6 +12,22 @@
 .include $ROOT/benches/system_stimulus.sp
 
 * ----------------------------------------------------------------------------
+* Column and logic
+* ----------------------------------------------------------------------------
+
+* The kit draws mismatch per device in netlist order, so the column comes
+* ahead of the bench drivers and draws as in the other benches.
+
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ clk sae we din col0 col1 pd cal
++ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
++ dout dout_l vdda vddp vddl 0 lucsac_column
+
+xcal clk rst_n pd dout_l cal cal_done
++ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
++ vddl 0 lucsac_cal_cosim
+
+* ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
@@ -50,19 +66,6 @@ xdwl14   wl14_src wl14   vbench 0 bench_drive
 xdwl15   wl15_src wl15   vbench 0 bench_drive
 
 * ----------------------------------------------------------------------------
-* Column and logic
-* ----------------------------------------------------------------------------
-
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ clk sae we din col0 col1 pd cal
-+ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ dout dout_l vdda vddp vddl 0 lucsac_column
-
-xcal clk rst_n pd dout_l cal cal_done
-+ trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ vddl 0 lucsac_cal_cosim
-
-* ----------------------------------------------------------------------------
 * Run both cases
 * ----------------------------------------------------------------------------
 
@@ -71,12 +74,20 @@ xcal clk rst_n pd dout_l cal cal_done
 * offset are measured by the read, readcal and offset benches at 1e-4.
 .option reltol=1e-3
 
-.save v(clk) v(dout_l) v(cal) v(cal_done) v(xcol.vvdd)
+.save v(dout_l) v(cal_done) v(xcol.vvdd)
 + v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3)
 + v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
 
 .control
 set num_threads=1
+
+* ngspice drops trtol from 7 to 1 for the whole circuit once it holds an
+* XSPICE device. The bridges pass logic levels only, so the transistors keep
+* the trtol of the read bench, which takes a third off the CPU. DOUT then
+* crosses up to 42 ps earlier (tt, ss_cold), with 1.9 ns left to its
+* sample point.
+set xtrtol=7
+
 let stop_written = cycles_written*tclk
 let stop_sleep = cycles_sleep*tclk
 tran 5p $&stop_written 0 100p

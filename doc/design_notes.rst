@@ -3,7 +3,8 @@ lucsac design notes
 =====================
 
 Each entry below is a failure met while the first cut of the column was
-built, with its cause and its fix. Figures name the run that showed them.
+built, with its cause and its fix. Every figure comes from the schematic,
+since nothing is drawn or modelled yet, and names the run that showed it.
 Scratch runs were single ngspice decks outside signoff, on the netlists of
 that moment, and are called so.
 
@@ -274,15 +275,15 @@ row stays open.
 1.13 Reads at 500 MHz
 ---------------------
 
-At tclk_ns = 2.0 the system bench read back wrong data at tt (19 errors,
-code -15), ss_cold, sf_cold and fs_hot (20 errors each), and right data at
-ff_hot (signoff sim). The cause was not traced. The precharge phase is
-then 1 ns, which section 1.8 found too short before the tail was
+At tclk_ns = 2.0 the system bench read back wrong data at tt (22 errors,
+code +15), ss_cold, sf_cold and fs_hot (20 errors each), and right data at
+ff_hot (CI run of this tree (2026-12-24)). The cause was not traced. The precharge
+phase is then 1 ns, which section 1.8 found too short before the tail was
 precharged, and the evaluation phase of 1 ns is shorter than WL to DOUT at
-ss_cold. Only the stretch
-row of the wake at 500 MHz uses this clock, and it counts to the first
-correct read, so it prints 26 cycles at tt while later reads fail. This is
-not fixed in this cut.
+ss_cold. Only the stretch row of the wake at 500 MHz uses this clock. It
+counts to the first correct read, so it prints 26 cycles at sf_cold while
+later reads fail, and 1000 at tt, ss_cold and fs_hot. This is not fixed in
+this cut.
 
 2 Benches
 =========
@@ -326,3 +327,102 @@ seeds at ff_hot at the first time step, where the supplies step on against
 the VDDP branch (CI run of commit 495c18e). The readcal bench therefore
 starts from the operating point, and reruns from set states of the rail,
 bitlines, sense lines, latch nodes and PD_N only where that fails.
+
+2.5 Calibrated reads on another draw
+------------------------------------
+
+In seeds 3, 5 and 16 at ss_cold and seed 16 at sf_cold, the readcal bench
+read both values correctly even with full scale on the wrong side (signoff
+sim and the CI run of commit 495c18e). The kit draws mismatch per device in
+the order in which the netlist expands. The calibration deck placed the core
+first, while the read deck placed the bench drivers, the array and the
+precharge ahead of it, so the code on the pins had been found for another
+core, and neither the calibrated nor the wrong-side reads tested the core
+that had been calibrated.
+
+Fix: lucsac_column places the core first and ctrl second, as the core-alone
+decks do, and every bench instantiates its circuit under test before any
+driver. The readcal bench prints the threshold shift of the core's first
+and last transistor after the last run of each deck and fails when they
+differ. With the fix, seeds 1 to 5 at ss_cold read without error at
+splits of 30.17 to 30.55 mV, the wrong side gave an error in each, and both
+decks drew the same shifts (signoff sim readcal --corner ss_cold
+--samples 5, run on the benches once the fix was in).
+
+The offset bench finds its code in one deck and measures the flips in
+another in the same way, so it now makes the same check between its
+calibration and its firings. Both decks drew the same shifts at ff_hot,
+seeds 1 and 2, with the residuals of the CI run of this tree (2026-12-24) (signoff
+sim offset --samples 2).
+
+2.6 CPU of the sampled benches
+------------------------------
+
+The plan gives 25 s of CPU an offset sample, 90 s a readcal sample and
+300 s a system run, on one thread. The first cut took 88 to 138 s, 81 to
+165 s and 243 to 403 s. Three changes were made, each checked against the
+figures that it must not move.
+
+- Calibration tolerance. Any deck with an XSPICE device runs with trtol 1
+  in place of 7, which doubled the CPU of the calibration transient (50.2 s
+  against 26.7 s at tt, seed 1, scratch deck, same code). The firings, which
+  carry no XSPICE device, always ran at 7, so the calibration now sets
+  xtrtol to 7 as well. The offset bench then gave the same flips, to the
+  0.01 mV, at ss_cold and ff_hot seeds 1 and 2 (signoff sim offset,
+  --samples 2).
+- Flip search. Each firing returns the latch difference over its
+  evaluation, and the next firing is placed by regula falsi on it. Every
+  flip still ends on two firings that decided opposite ways, now no more
+  than 0.2 mV apart. The firings fell from 52 to 18 to 29 a sample, and
+  the flips moved by 0.16 mV at most against the bisection (tt, ss_cold
+  and ff_hot, seeds 1 and 2, signoff sim).
+- System schedule. Power-down lasts two cycles, after which VVDD is below
+  30 mV at every corner, the leading and trailing idle cycles were cut, and
+  the transient keeps trtol 7 as above. Errors, wake_cycles and codes are
+  unchanged at all five corners, and a run takes 219 to 266 s (signoff sim
+  system, each corner once).
+- Readcal start. From the operating point the column reads now start in
+  the precharge of cycle 1, with CLK high in the operating point, and only
+  a start from set states simulates cycle 0 to settle them. The first
+  3 ns took 7.2 s of a 19.3 s pass at tt, and the five transients of seed 1
+  at tt fell from about 100 s to 82 s, with the same result (errors 0,
+  split 30.04 mV against 30.13 mV, one wrong-side error), in two scratch
+  readcal runs side by side on the benches before and after that
+  change.
+
+These did not pay and were dropped:
+
+- A looser reltol in the calibration (31.6 s at 1e-3, 40.4 s at 3e-4,
+  same code in the scratch deck). The calibration's decisions are what the
+  offset bench measures, so it stays at 1e-4. A larger tstep or maximum
+  step left the step count unchanged.
+- A firing period of 4.0 ns in place of 4.5 ns moved the flip by 2.05 mV
+  at ss_cold (memory), and a 200 ps maximum step in the firings cost 30 to
+  45 % more CPU.
+- A maximum step of 50 ps in the column reads of the readcal bench (12.7 to
+  16.9 s a pass against 13.4 to 15.3 s), and a retiming model that takes
+  the delay to the frozen split from the first pass. That model still took
+  three retimed passes in seeds 1 to 5 at ss_cold, as the secant does,
+  because the frozen split grows more slowly than the free-running split.
+- A maximum step of 400 ps in the system bench (more rejected steps).
+
+In the CI run on a clean clone of this tree (2026-12-24), with both configurations
+sharing the 8 cores, an offset sample took 63 to 108 s, a readcal sample
+93 to 147 s and a system run 162 to 271 s, and the whole CI 68 minutes.
+The system bench now meets its 300 s, while the offset and readcal benches
+and the whole CI still miss the plan. The calibration transient alone takes
+about 27 s, and the firings need 4.5 ns each to leave no memory with the
+present trim unit, so the rest waits for the trim unit of the revised plan.
+
+2.7 No operating point of the read bench at ss_cold
+---------------------------------------------------
+
+Once lucsac_column placed the core first, the read bench found no operating
+point at ss_cold (in a CI run made once the core came first), although the
+order of the instances changes no nominal device. The deck held CLK low at time zero, so
+the operating point was solved with the precharge off and the bitlines held
+by their initial conditions. CLK now starts high, which puts the operating
+point in the precharge that the first cycle applies anyway. The read time
+at ss_cold is 1.408 ns as before, and the other corners gave the same read
+times and splits (signoff sim read and energy, every corner, once CLK
+started high, and the CI run of this tree (2026-12-24)).

@@ -9,6 +9,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case
 by hand calculation, and the plan was fixed before the first circuit. The
 table gives the failing case, its severity, the fix and the run that covers it.
+Figures in the later sections come from the schematic, as nothing is drawn
+or modelled yet.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +203,120 @@ table gives each finding as it stands now.
      - The comments now say so. An sg13_hv pull-down would keep to the
        rule at the cost of the PCB_N fall time.
      - powerdown bench; signoff/pending
+
+4 Review of the first cut
+=========================
+
+The first cut of the whole column was reviewed after it landed, by a
+reviewer who had no part in its design, from the netlists, benches and logs
+and from short single-thread decks. The plan was then revised, and its
+revision was read once more (RP1 to RP5). The table gives each finding as
+it stands in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix or reason
+     - Covered by
+   * - FC1
+     - The readcal bench calibrated the core in a deck where it came first,
+       then read a column deck in which drivers, cells and precharge came
+       before it. Mismatch is drawn in netlist order, so the code on the
+       pins belonged to another core, and some seeds read correctly even
+       with full scale on the wrong side.
+     - fixed
+     - Every bench instantiates the circuit under test first, and the
+       column places the core first and ctrl second. The readcal and
+       offset benches print the threshold shift of the core's first and
+       last transistor in both of their decks and fail when they differ.
+     - readcal and offset benches (draw check, wrong-side reads);
+       tests/test_draw.py, tests/test_offset.py
+   * - FC2
+     - The logic stays on VDDL in power-down, and one transistor-level
+       flip-flop leaks 42 nA at ff_hot, so the logic alone is far over the
+       20 nA row and unseen by periphery_na.
+     - still open
+     - The revised plan puts the logic on a gated rail of its own with a
+       CLR_N detector. Not built yet.
+     - signoff/pending
+   * - FC3
+     - The trim unit's capacitive part sets its step, so the latch pFETs
+       were widened to hold it. That costs the residual at ff_hot, the read
+       energy, the read time at ss_cold and reads at 500 MHz.
+     - still open
+     - A comparison of unit topologies against step, memory and tail-load
+       budgets comes before a new unit. Not done yet.
+     - signoff/pending
+   * - FC4
+     - trim_step_mv is the shift from code 0 to 8 over 8, while the trim
+       compresses, so the step at code 1 is up to 1.19 times larger.
+     - still open
+     - The offset bench is to print lsb_mv at code 1 and full_scale_mv at
+       code 15. Not done yet.
+     - signoff/pending
+   * - FC5
+     - The system stimulus leaves WE and DIN high from the last write
+       through the calibration, so the latch fires with the write path on.
+     - still open
+     - Idle cycles return WE and DIN to 0, and ctrl ignores WE while CAL
+       is high. Not done yet.
+     - signoff/pending
+   * - FC6
+     - The system bench fires SAE at a fixed edge, 10.2 mV at the latch at
+       tt and 8.2 mV at ff_hot, not at the 30 mV split.
+     - still open
+     - The system bench is to time SAE for the 30 mV split as the read
+       bench does. Not done yet.
+     - signoff/pending
+   * - FC7
+     - An offset sample took 101 to 124 s of CPU, a readcal sample 107 to
+       137 s and a system run 236 to 350 s, and the whole CI 64.7 minutes.
+     - still open
+     - Measured and shortened where it did not change what is checked
+       (design notes 2.6). In the CI run of this tree (2026-12-24) an offset
+       sample took 63 to 108 s, a readcal sample 93 to 147 s and a system
+       run 162 to 271 s, and the whole CI 68 minutes. The calibration
+       transient alone takes about 27 s, so the offset and readcal budgets
+       and the CI time are still missed.
+     - cpu_s of every bench; signoff/pending
+   * - RP1
+     - With the logic on the column's rail, 23 flip-flops take 0.6 to
+       0.8 pJ a read cycle, and d_cosim hides it.
+     - still open
+     - The logic gets its own rail VVDDL and stops its clock once CAL_DONE
+       is set. Not built yet.
+     - signoff/pending
+   * - RP2
+     - A 1 kOhm header stalls near 0.5 V at ss_cold under the logic's
+       clock current at 500 MHz.
+     - still open
+     - The logic leaves VVDD, and a transistor-level stand-in loads VVDDL.
+       Not built yet.
+     - signoff/pending
+   * - RP3
+     - A residual budget of 3.5 mV with steps up to 3.0 mV and 1.5 mV
+       between columns cannot be met, and 15 steps of 1.8 mV cover only
+       3.4 sigma of 8 mV.
+     - plan fixed
+     - Residual budget 4.5 mV and sigma budget 6.7 mV. The pre-trim sigma
+       measured 5.90 to 6.57 mV (offset bench, 20 seeds a corner, CI run of
+       this tree (2026-12-24)).
+     - offset bench
+   * - RP4
+     - CLR_N rises in cycle 1 at ss_cold, so CAL_DONE comes at cycle 27 of
+       the revised wake, not 24.
+     - still open
+     - The wake table is to count from CLR_N. Waits for the CLR_N
+       detector.
+     - signoff/pending
+   * - RP5
+     - A PD pulse of about 1 ns dips VVDD without clearing the logic, and
+       the next read skips the wait.
+     - still open
+     - CLR_N is to be held low whenever PD is high. Waits for the CLR_N
+       detector.
+     - signoff/pending

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lucsac import ROOT, sibling_includes
+from lucsac import ROOT, draw, sibling_includes
 from lucsac.measure import MeasureError
 from lucsac.offset import BenchError, calibrate, code_bits, spice_environment, write_decks
 
@@ -18,6 +18,8 @@ DECK = ROOT / "benches" / "readcal.sp"
 PINS   = re.compile(r"^\.param pin_t0=0 .*\n\.param pin_c0=0 .*\n", re.M)
 WRONG  = re.compile(r"^\.param wrong_t=0 wrong_c=1\n", re.M)
 TRAN   = re.compile(r"^(\s*tran \S+ \S+ \S+ \S+)\s*$", re.M)
+SKIP   = re.compile(r"^\.param skip=1\n", re.M)
+END    = re.compile(r"^\.endc\s*\n", re.M)
 NO_OPERATING_POINT = "Transient op failed"
 RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)\s*$",
                     re.M)
@@ -44,8 +46,8 @@ def pin_lines(code):
             f".param wrong_t={wrong_t} wrong_c={wrong_c}\n")
 
 
-def column_deck(template, code, header, netlist):
-    """The read deck with models, cells and the code written in."""
+def column_deck(template, code, header, netlist, probes=()):
+    """The read deck with models, cells, the code and the draw probes written in."""
     pins, wrong = pin_lines(code)
     text, found = PINS.subn(pins, template.replace("$ROOT", str(ROOT)))
     if found != 1:
@@ -53,6 +55,9 @@ def column_deck(template, code, header, netlist):
     text, found = WRONG.subn(wrong, text)
     if found != 1:
         raise BenchError("the read deck has no wrong-side parameter line to set")
+    text, found = END.subn("".join(f"{line}\n" for line in probes) + ".endc\n", text)
+    if found != 1:
+        raise BenchError("the read deck has no control block to end")
     title, body = text.split("\n", 1)
     return "\n".join([title, f".include {header}", f".include {netlist}",
                       *sibling_includes(), body])
@@ -78,10 +83,14 @@ def parse(log):
 # ----------------------------------------------------------------------------
 
 def from_set_states(deck):
-    """The deck with every transient started from its .ic states (uic)."""
+    """The deck with every transient started from its .ic states (uic),
+    and with cycle 0 simulated to settle them."""
     text, found = TRAN.subn(r"\1 uic", deck)
     if found == 0:
         raise BenchError("the read deck has no transient to start from set states")
+    text, found = SKIP.subn(".param skip=0\n", text)
+    if found != 1:
+        raise BenchError("the read deck has no skip parameter to clear")
     return text
 
 
@@ -95,9 +104,9 @@ def simulate(run, name, text):
     return status, log_path.read_text(errors="replace")
 
 
-def read_column(run, code):
+def read_column(run, code, probes):
     text = column_deck(DECK.read_text(), code, os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"])
+                       os.environ["SIGNOFF_NETLIST"], probes)
     status, log = simulate(run, "readcal_column", text)
     if NO_OPERATING_POINT in log:
         print("readcal: no operating point, so the reads start from set states",
@@ -105,16 +114,20 @@ def read_column(run, code):
         status, log = simulate(run, "readcal_column_uic", from_set_states(text))
     if status != 0:
         raise BenchError(f"ngspice exited {status} in the reads")
-    return parse(log)
+    return parse(log), log
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
+        devices = draw.core_devices(os.environ["SIGNOFF_NETLIST"])
         decks = write_decks(run)
-        code = calibrate(decks["calibration"], run, vdd)
-        errors, split, wrong = read_column(run, code)
+        code = calibrate(decks["calibration"], run, vdd, draw.probe_commands("xcore", devices))
+        (errors, split, wrong), log = read_column(run, code,
+                                                  draw.probe_commands("xcol.xcore", devices))
+        draw.check((run / "calibration.log").read_text(errors="replace"), log, devices,
+                   ("calibration", "reads"), "readcal")
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"readcal: {error}; logs in {run}", file=sys.stderr)
         return 1

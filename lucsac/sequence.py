@@ -10,7 +10,14 @@ FIRST_READ = 25
 
 ROWS = 16
 WRITE_CYCLES = ROWS
-SLEEP_CYCLES = 4
+
+# two cycles at 250 MHz take VVDD below 30 mV at every corner, the state
+# that a longer power-down reaches
+SLEEP_CYCLES = 2
+
+# DOUT of the last read is sampled a quarter cycle after it, so a run
+# stops half a cycle after the last read rather than after a full idle
+TAIL = 0.5
 
 # readback: all of column 0, then four cells of column 1
 READBACK = [(row, 0) for row in range(ROWS)] + [(row, 1) for row in range(4)]
@@ -36,6 +43,10 @@ class Schedule:
     pd_from: int = 0            # PD rises early in this cycle
     pd_until: int = 0           # PD falls early in this cycle: wake cycle 0
 
+    def length(self):
+        """Cycles simulated, up to the end of the run."""
+        return len(self.cycles) + TAIL
+
     def read_cycles(self):
         return [(index, cycle) for index, cycle in enumerate(self.cycles)
                 if cycle.kind == "read"]
@@ -47,19 +58,18 @@ def _readback(schedule):
     for row, column in READBACK:
         schedule.cycles.append(Cycle("read", row, column,
                                      checkerboard(row, column)))
-    schedule.cycles.append(Cycle("idle"))
     return schedule
 
 
 def written():
     """Write column 0, power down, wake and read back."""
     schedule = Schedule("written")
-    schedule.cycles = [Cycle("idle"), Cycle("idle")]
+    schedule.cycles = [Cycle("idle")]
     for row in range(ROWS):
         schedule.cycles.append(Cycle("write", row, 0, checkerboard(row, 0)))
     schedule.pd_from = len(schedule.cycles)
     schedule.pd_until = schedule.pd_from + SLEEP_CYCLES
-    schedule.reset_low_until = schedule.pd_from + 2
+    schedule.reset_low_until = schedule.pd_from + 1
     return _readback(schedule)
 
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from lucsac import cpu, logic_failed, sequence
-from lucsac.measure import MeasureError, level_bits, read_table
+from lucsac.measure import MeasureError, level_bits, read_table, value_at
 
 COLUMNS = ["dout_l", "cal_done", "vvdd",
            "trim_t0", "trim_t1", "trim_t2", "trim_t3",
@@ -45,7 +45,7 @@ def signed_code(levels):
 
 
 def analyse(table, schedule, tclk, vdd):
-    """Read errors, wake cycles and final code of one case."""
+    """Read errors, wake cycles, final code and the rail at release of one case."""
     time = table["time"]
     reads = schedule.read_cycles()
     if not reads:
@@ -66,7 +66,10 @@ def analyse(table, schedule, tclk, vdd):
     trims = [table[name] for name in COLUMNS[3:]]
     final = time[-1]
     code = signed_code([level_bits(time, trim, [final], vdd)[0] for trim in trims])
-    return errors, wake, code
+
+    # VVDD a quarter cycle before the cycle in which PD falls
+    rail = value_at(time, table["vvdd"], (schedule.pd_until - 0.25) * tclk)
+    return errors, wake, code, rail
 
 
 def analysis_seconds(log):
@@ -94,8 +97,9 @@ def main():
         print(f"system: {error}", file=sys.stderr)
         return 1
 
-    for schedule, (errors, wake, code) in zip(("written", "sleep"), results):
-        print(f"case {schedule}: {errors} errors, wake {wake} cycles, code {code}")
+    for schedule, (errors, wake, code, rail) in zip(("written", "sleep"), results):
+        print(f"case {schedule}: {errors} errors, wake {wake} cycles, code {code}, "
+              f"VVDD {round(rail * 1e3)} mV at release")
     print(f"errors = {sum(result[0] for result in results)}")
     print(f"wake_cycles = {max(result[1] for result in results)}")
     print(f"code = {results[0][2]}")

@@ -101,10 +101,10 @@ def main():
     schedules = [sequence.written(), sequence.long_sleep()]
     out.append(f".param tclk={{tclk_ns*1n}}")
     for schedule in schedules:
-        out.append(f".param cycles_{schedule.name}={len(schedule.cycles)}")
+        out.append(f".param cycles_{schedule.name}={schedule.length():g}")
     out.append(f".csparam tclk={{tclk_ns*1n}}")
     for schedule in schedules:
-        out.append(f".csparam cycles_{schedule.name}={len(schedule.cycles)}")
+        out.append(f".csparam cycles_{schedule.name}={schedule.length():g}")
     out.append("")
 
     corners = []

@@ -8,6 +8,34 @@
 + TRIM_T0 TRIM_T1 TRIM_T2 TRIM_T3 TRIM_C0 TRIM_C1 TRIM_C2 TRIM_C3
 + DOUT DOUT_L VDDA VDDP VDDL VSS
 
+* Mismatch is drawn per device in netlist order, so the core comes first
+* and the control block second, as in the core-alone decks, and both draw
+* the same values in every bench.
+
+* ----------------------------------------------------------------------------
+* Mux, sense amplifier, output latch
+* ----------------------------------------------------------------------------
+
+xcore BLT0 BLT1 BLT2 BLT3 BLC0 BLC1 BLC2 BLC3
++ RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3
++ WD_T WD_C PCS_N ISO SAE_I
++ TRIM_T0_V TRIM_T1_V TRIM_T2_V TRIM_T3_V TRIM_C0_V TRIM_C1_V TRIM_C2_V TRIM_C3_V
++ PD DOUT VVDD VDDP VSS lucsac_core
+
+* ----------------------------------------------------------------------------
+* Timing and decode
+* ----------------------------------------------------------------------------
+
+xctrl CLK SAE WE DIN COL0 COL1 CAL_V PD PCB_N PCS_N
++ RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3
++ WD_T WD_C ISO SAE_I VVDD VDDP VSS lucsac_ctrl
+
+* ----------------------------------------------------------------------------
+* Gated rail
+* ----------------------------------------------------------------------------
+
+xheader PD VDDP VVDD VSS lucsac_header
+
 * ----------------------------------------------------------------------------
 * Array and bitline precharge
 * ----------------------------------------------------------------------------
@@ -19,30 +47,6 @@ xpre0 PCB_N BLT0 BLC0 VVDD VDDP VSS lucsac_colpre
 xpre1 PCB_N BLT1 BLC1 VVDD VDDP VSS lucsac_colpre
 xpre2 PCB_N BLT2 BLC2 VVDD VDDP VSS lucsac_colpre
 xpre3 PCB_N BLT3 BLC3 VVDD VDDP VSS lucsac_colpre
-
-* ----------------------------------------------------------------------------
-* Gated rail
-* ----------------------------------------------------------------------------
-
-xheader PD VDDP VVDD VSS lucsac_header
-
-* ----------------------------------------------------------------------------
-* Timing and decode
-* ----------------------------------------------------------------------------
-
-xctrl CLK SAE WE DIN COL0 COL1 CAL_V PD PCB_N PCS_N
-+ RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3
-+ WD_T WD_C ISO SAE_I VVDD VDDP VSS lucsac_ctrl
-
-* ----------------------------------------------------------------------------
-* Mux, sense amplifier, output latch
-* ----------------------------------------------------------------------------
-
-xcore BLT0 BLT1 BLT2 BLT3 BLC0 BLC1 BLC2 BLC3
-+ RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3
-+ WD_T WD_C PCS_N ISO SAE_I
-+ TRIM_T0_V TRIM_T1_V TRIM_T2_V TRIM_T3_V TRIM_C0_V TRIM_C1_V TRIM_C2_V TRIM_C3_V
-+ PD DOUT VVDD VDDP VSS lucsac_core
 
 * ----------------------------------------------------------------------------
 * Logic boundary

@@ -14,6 +14,10 @@ TEMPLATE = """* title
 .param pin_t0=0 pin_t1=0 pin_t2=0 pin_t3=0
 .param pin_c0=0 pin_c1=0 pin_c2=0 pin_c3=0
 .param wrong_t=0 wrong_c=1
+.control
+tran 2p 10n
+echo "readcal result: errors 0 split_mv 30 wrong_side_errors 2"
+.endc
 .end
 """
 
@@ -53,6 +57,21 @@ def test_deck_gets_the_code(monkeypatch):
     assert "$ROOT" not in deck
 
 
+def test_deck_gets_the_draw_probes_after_its_last_run(monkeypatch):
+    monkeypatch.setattr("lucsac.readcal.sibling_includes", lambda: [])
+    deck = column_deck(TEMPLATE, 3, "h", "n", ["let draw_0 = 1", "echo @@draw x 1"])
+    lines = deck.splitlines()
+    assert lines[lines.index(".endc") - 2:lines.index(".endc")] == ["let draw_0 = 1",
+                                                                   "echo @@draw x 1"]
+    assert lines.index("let draw_0 = 1") > lines.index("tran 2p 10n")
+
+
+def test_deck_without_control_block_fails(monkeypatch):
+    monkeypatch.setattr("lucsac.readcal.sibling_includes", lambda: [])
+    with pytest.raises(BenchError, match="control block"):
+        column_deck(TEMPLATE.replace(".endc\n", ""), 3, "h", "n", ["echo x"])
+
+
 def test_deck_without_pin_lines_fails(monkeypatch):
     monkeypatch.setattr("lucsac.readcal.sibling_includes", lambda: [])
     with pytest.raises(BenchError):
@@ -61,16 +80,23 @@ def test_deck_without_pin_lines_fails(monkeypatch):
         column_deck(TEMPLATE.replace(".param wrong_t=0 wrong_c=1\n", ""), 1, "h", "n")
 
 
-def test_set_states_start_every_transient():
-    deck = "tran 2p $stop 0 20p\nrepeat 3\n  tran 2p $stop 0 20p\nend\nmeas tran x find v(a) at=1n\n"
-    assert from_set_states(deck) == ("tran 2p $stop 0 20p uic\nrepeat 3\n"
+def test_set_states_start_every_transient_from_cycle_0():
+    deck = (".param skip=1\n.param shift={skip*tclk}\n"
+            "tran 2p $stop 0 20p\nrepeat 3\n  tran 2p $stop 0 20p\nend\nmeas tran x find v(a) at=1n\n")
+    assert from_set_states(deck) == (".param skip=0\n.param shift={skip*tclk}\n"
+                                     "tran 2p $stop 0 20p uic\nrepeat 3\n"
                                      "  tran 2p $stop 0 20p uic\nend\n"
                                      "meas tran x find v(a) at=1n\n")
 
 
 def test_set_states_need_a_transient():
-    with pytest.raises(BenchError):
-        from_set_states("op\nmeas tran x find v(a) at=1n\n")
+    with pytest.raises(BenchError, match="transient"):
+        from_set_states(".param skip=1\nop\nmeas tran x find v(a) at=1n\n")
+
+
+def test_set_states_need_the_skip_parameter():
+    with pytest.raises(BenchError, match="skip"):
+        from_set_states("tran 2p $stop 0 20p\n")
 
 
 # ----------------------------------------------------------------------------

@@ -38,21 +38,14 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 ## 2 Results
 
 Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff sim signoff/lucsac.toml BENCH --corner CORNER` on
-2026-12-24, one run for each bench and corner, on the circuit of commit
-2d32335, which later commits left unchanged. The `signoff run` of CI on a
-clean clone of commit 495c18e gave the same figures for every row it
-measured. It gave no value for the calibrated reads in 12 seeds at ff_hot,
-where the reads then started from set states and ngspice stopped. The
-readcal bench now starts from the operating point and falls back to set
-states only where there is none, and its ff_hot and ss_cold figures are
-from that version. Sampled rows give the worst of seeds 1 to 20. CI runs the same
-benches with `signoff run`, and its log is the record of each landing.
+was made by `signoff run` in CI on a clean clone of this tree (2026-12-24), started
+on 2026-12-24. Sampled rows give the worst of seeds 1 to 20 at each corner.
+CI runs the same benches on every landing, and its log is the record.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset, worst of 20 seeds (offset) | 6 mV | 4.98 | 3.28 | 6.17 | 3.44 | 4.98 | missed at ff_hot |
-| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 in 17, seeds 3, 5, 16 fail | 0 | 0 in 19, seed 16 fails | 0 | open |
+| Residual offset, worst of 20 seeds (offset) | 6 mV | 5.02 | 3.25 | 6.09 | 3.50 | 4.97 | missed at ff_hot |
+| Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.821 | 1.408 | 0.587 | 1.054 | 1.082 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Wake to first correct read, 250 MHz (system) | 40 cycles | 26 | 26 | 26 | 26 | 26 | met |
@@ -61,20 +54,25 @@ benches with `signoff run`, and its log is the record of each landing.
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
 
-In seeds 3, 5 and 16 at ss_cold and seed 16 at sf_cold, full scale on the
-wrong side still read correctly, so the readcal bench could not show that it sees an offset there
-and exits non-zero, which signoff counts as a failed run. The stretch rows
-are printed and gate nothing. The residual offset is above the 3 mV stretch
-at every corner. At 500 MHz the system bench reads back wrong data at every
-corner but ff_hot, although the first read after the wake is right at tt,
-ff_hot and sf_cold (26 cycles).
+The calibrated reads were made at splits of 29.8 to 31.0 mV, and full
+scale on the wrong side gave an error in every one of the 100 seeds. Both
+decks of each readcal run drew the same threshold shifts for the core's
+first and last transistor. The residual offset of signoff/lucsac_core.toml,
+which runs the same bench on the core alone, is the same in every seed.
 
-Other figures of the same runs, for the datasheet to come:
+The stretch rows are printed and gate nothing. The residual offset is above
+the 3 mV stretch in 33 of 100 seeds. At 500 MHz the system bench reads back
+wrong data at tt, ss_cold, sf_cold and fs_hot, and only ff_hot reads every
+cell. Note that at 500 MHz the two cycles of power-down in the written case
+leave VVDD at 9 to 870 mV at release, so only the long-sleep case starts
+that wake from a collapsed rail.
+
+Other figures of the same run, for the datasheet to come:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Pre-trim offset sigma over 20 seeds, mV | 6.16 | 6.07 | 6.56 | 5.88 | 6.03 |
-| Trim step, mV a unit | 4.36 to 4.56 | 3.15 to 3.39 | 5.21 to 5.45 | 3.30 to 3.48 | 4.27 to 4.50 |
+| Pre-trim offset sigma over 20 seeds, mV | 6.14 | 6.07 | 6.57 | 5.90 | 6.04 |
+| Trim step, mV a unit (code 0 to 8) | 4.36 to 4.57 | 3.16 to 3.39 | 5.21 to 5.46 | 3.30 to 3.48 | 4.27 to 4.52 |
 | Read energy of that corner's read bench, fJ | 296 | 210 | 402 | 220 | 238 |
 
 signoff/pending lists every row that is not met and every part that is not
@@ -105,7 +103,8 @@ the gated rail VVDD everything else.
 While CLK is high the bitlines and sense lines are precharged and the read
 leg of the selected column is already on. After CLK falls the precharge
 turns off, the wordline rises, and SAE raises ISO, which isolates the latch
-nodes with the split on them. SAE_I fires the tail 120 ps or more later, and
+nodes with the split on them. SAE_I fires the tail after ISO, through two
+inverters that keep the isolation gates off first (design notes 1.2), and
 the set-reset latch drives DOUT until the next read. Once SAE_I is low again
 the tail is precharged to VVDD and the latch nodes are equalized, so every
 firing starts from the same state however long the column has idled. A
@@ -126,33 +125,35 @@ release is cycle 0.
 ## 5 Benches
 
 Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
-The figures below are the range over the runs of section 2.
+The figures below are the range over the runs of section 2, in which both
+configurations shared the 8 cores, and the whole CI took 68 minutes (4067 s).
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 243 to 403 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 88 to 138 s a seed |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 81 to 165 s a seed |
-| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 81 to 152 s |
-| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 9 s |
+| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 162 to 271 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 63 to 108 s a seed |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 93 to 147 s a seed |
+| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 86 to 117 s |
+| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 11 s |
 
-The offset and readcal benches exceed the plan's 25 s and 90 s a seed. The
-calibration of the core takes about 14 s. The rest of an offset run is six
-bisections to 0.1 mV (four columns, code 0 and the probe code), about 50
-firings of 4.5 ns, and the rest of a readcal run is four transients of the
-whole column.
+The system bench is within the plan's 300 s a run. The offset and readcal
+benches exceed its 25 s and 90 s a seed, and the whole CI its 45 minutes,
+within the 120-minute limit. The calibration transient of the core takes
+about 27 s on its own, and the firings of the offset bench need 4.5 ns each
+to leave no memory with the present trim unit (design notes 2.6).
 
 ## 6 Use
 
 The project needs the sign-off command `signoff`, installed on the machine,
 together with xschem, ngspice 45, Icarus Verilog, Verilator, g++, patch,
-Python 3 with pytest and numpy, and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+Python 3 with pytest and numpy, and the IHP SG13G2 kit under PDK_ROOT.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure stands in signoff/pending.
 
 | Command | Does |
 |---|---|
 | `make run` | Builds everything and runs the system bench at tt, printing its figures |
-| `make test` | What CI runs: build, pytest, then `signoff run signoff/lucsac.toml` |
+| `make test` | What CI runs: build, pytest, then `signoff run` on signoff/lucsac.toml and signoff/lucsac_core.toml side by side |
 
 ## 7 Files
 
@@ -164,5 +165,5 @@ signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 | benches/ | ngspice testbenches; system_stimulus.sp and the .ic files are generated |
 | lucsac/ | Bench scripts and measurement code |
 | tests/ | pytest tests, logic testbench, planted faults |
-| signoff/ | Configuration, locked limits, pending list |
+| signoff/ | Configurations of the column (kind models) and of the core (kind analog), locked limits, pending list |
 | doc/ | Design review and design notes |
