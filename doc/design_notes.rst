@@ -277,7 +277,7 @@ row stays open.
 
 At tclk_ns = 2.0 the system bench read back wrong data at tt (22 errors,
 code +15), ss_cold, sf_cold and fs_hot (20 errors each), and right data at
-ff_hot (CI run of this tree (2026-12-24)). The cause was not traced. The precharge
+ff_hot (CI run of commit 7acebfa). The cause was not traced. The precharge
 phase is then 1 ns, which section 1.8 found too short before the tail was
 precharged, and the evaluation phase of 1 ns is shorter than WL to DOUT at
 ss_cold. Only the stretch row of the wake at 500 MHz uses this clock. It
@@ -352,7 +352,7 @@ decks drew the same shifts (signoff sim readcal --corner ss_cold
 The offset bench finds its code in one deck and measures the flips in
 another in the same way, so it now makes the same check between its
 calibration and its firings. Both decks drew the same shifts at ff_hot,
-seeds 1 and 2, with the residuals of the CI run of this tree (2026-12-24) (signoff
+seeds 1 and 2, with the residuals of the CI run of commit 7acebfa (signoff
 sim offset --samples 2).
 
 2.6 CPU of the sampled benches
@@ -406,9 +406,9 @@ These did not pay and were dropped:
   because the frozen split grows more slowly than the free-running split.
 - A maximum step of 400 ps in the system bench (more rejected steps).
 
-In the CI run on a clean clone of this tree (2026-12-24), with both configurations
-sharing the 8 cores, an offset sample took 63 to 108 s, a readcal sample
-93 to 147 s and a system run 162 to 271 s, and the whole CI 68 minutes.
+In the CI run on a clean clone of commit 7acebfa, with both configurations
+sharing the 8 cores, an offset sample took 52 to 95 s, a readcal sample
+93 to 149 s and a system run 163 to 258 s, and the whole CI 66 minutes.
 The system bench now meets its 300 s, while the offset and readcal benches
 and the whole CI still miss the plan. The calibration transient alone takes
 about 27 s, and the firings need 4.5 ns each to leave no memory with the
@@ -425,4 +425,4 @@ by their initial conditions. CLK now starts high, which puts the operating
 point in the precharge that the first cycle applies anyway. The read time
 at ss_cold is 1.408 ns as before, and the other corners gave the same read
 times and splits (signoff sim read and energy, every corner, once CLK
-started high, and the CI run of this tree (2026-12-24)).
+started high, and the CI run of commit 7acebfa).

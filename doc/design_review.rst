@@ -277,9 +277,9 @@ it stands in this design.
        137 s and a system run 236 to 350 s, and the whole CI 64.7 minutes.
      - still open
      - Measured and shortened where it did not change what is checked
-       (design notes 2.6). In the CI run of this tree (2026-12-24) an offset
-       sample took 63 to 108 s, a readcal sample 93 to 147 s and a system
-       run 162 to 271 s, and the whole CI 68 minutes. The calibration
+       (design notes 2.6). In the CI run of commit 7acebfa an offset
+       sample took 52 to 95 s, a readcal sample 93 to 149 s and a system
+       run 163 to 258 s, and the whole CI 66 minutes. The calibration
        transient alone takes about 27 s, so the offset and readcal budgets
        and the CI time are still missed.
      - cpu_s of every bench; signoff/pending
@@ -304,7 +304,7 @@ it stands in this design.
      - plan fixed
      - Residual budget 4.5 mV and sigma budget 6.7 mV. The pre-trim sigma
        measured 5.90 to 6.57 mV (offset bench, 20 seeds a corner, CI run of
-       this tree (2026-12-24)).
+       commit 7acebfa).
      - offset bench
    * - RP4
      - CLR_N rises in cycle 1 at ss_cold, so CAL_DONE comes at cycle 27 of

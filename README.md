@@ -38,8 +38,8 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 ## 2 Results
 
 Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff run` in CI on a clean clone of this tree (2026-12-24), started
-on 2026-12-24. Sampled rows give the worst of seeds 1 to 20 at each corner.
+was made by `signoff run` in CI on a clean clone of commit 7acebfa, started
+on 2026-12-25. Sampled rows give the worst of seeds 1 to 20 at each corner.
 CI runs the same benches on every landing, and its log is the record.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
@@ -126,15 +126,15 @@ release is cycle 0.
 
 Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
 The figures below are the range over the runs of section 2, in which both
-configurations shared the 8 cores, and the whole CI took 68 minutes (4067 s).
+configurations shared the 8 cores, and the whole CI took 66 minutes (3952 s).
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 162 to 271 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 63 to 108 s a seed |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 93 to 147 s a seed |
-| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 86 to 117 s |
-| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 11 s |
+| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 163 to 258 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 52 to 95 s a seed |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 93 to 149 s a seed |
+| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 84 to 118 s |
+| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 10 s |
 
 The system bench is within the plan's 300 s a run. The offset and readcal
 benches exceed its 25 s and 90 s a seed, and the whole CI its 45 minutes,
