@@ -62,7 +62,7 @@ PARAMETERS    = {"tclk": TCLK, "tstart": TSTART, "wake_edges": WAKE_EDGES,
                  "wake_period": WAKE_PERIOD, "tfire": TFIRE,
                  "fire_period": FIRE_PERIOD, "fire_low": FIRE_LOW}
 
-CAL_VECTORS   = ["dout", "cal_done", "cal_l",
+CAL_VECTORS   = ["cal_done", "cal_l",
                  "lt0", "lt1", "lt2", "lt3", "lc0", "lc1", "lc2", "lc3"]
 FIRE_VECTORS  = ["xcore.so_t", "xcore.so_c"]
 FIRE_MARK     = "@@fire"
@@ -455,7 +455,8 @@ def write_decks(run):
 # ----------------------------------------------------------------------------
 
 def calibrate(deck, run, vdd, probes=()):
-    """Trim code that the logic leaves; probes run after the transient."""
+    """Trim code that the logic leaves, and the log, which holds the output
+    of the probes run after the transient."""
     session = Session(deck, run, "calibration")
     data = run / "calibration.txt"
     data.unlink(missing_ok=True)
@@ -478,7 +479,7 @@ def calibrate(deck, run, vdd, probes=()):
     table = read_table(data, CAL_VECTORS)
     if table["time"][-1] < CAL_STOP * (1 - 1e-6):
         raise BenchError(f"the calibration transient stopped at {table['time'][-1]:.4g} s")
-    return calibrated_code(table, vdd)
+    return calibrated_code(table, vdd), log
 
 
 # ----------------------------------------------------------------------------
@@ -554,7 +555,8 @@ def flip(firing, code, column, center, span):
 
 def measure(run, vdd, devices):
     decks = write_decks(run)
-    code = calibrate(decks["calibration"], run, vdd, draw.probe_commands("xcore", devices))
+    code, calibration_log = calibrate(decks["calibration"], run, vdd,
+                                      draw.probe_commands("xcore", devices))
 
     session = Session(decks["firing"], run, "firing")
     try:
@@ -580,8 +582,7 @@ def measure(run, vdd, devices):
         status = session.close()
     if status != 0:
         raise BenchError(f"ngspice exited {status} after the firings")
-    draw.check((run / "calibration.log").read_text(errors="replace"), firing_draws, devices,
-               ("calibration", "firings"), "offset")
+    draw.check(calibration_log, firing_draws, devices, ("calibration", "firings"), "offset")
 
     return {"residual_mv":   1e3 * float(residual(columns)),
             "pre_offset_mv": 1e3 * float(pre),

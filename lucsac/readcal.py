@@ -123,11 +123,11 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         devices = draw.core_devices(os.environ["SIGNOFF_NETLIST"])
         decks = write_decks(run)
-        code = calibrate(decks["calibration"], run, vdd, draw.probe_commands("xcore", devices))
+        code, calibration_log = calibrate(decks["calibration"], run, vdd,
+                                          draw.probe_commands("xcore", devices))
         (errors, split, wrong), log = read_column(run, code,
                                                   draw.probe_commands("xcol.xcore", devices))
-        draw.check((run / "calibration.log").read_text(errors="replace"), log, devices,
-                   ("calibration", "reads"), "readcal")
+        draw.check(calibration_log, log, devices, ("calibration", "reads"), "readcal")
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"readcal: {error}; logs in {run}", file=sys.stderr)
         return 1

@@ -149,7 +149,7 @@ def test_search_gives_up_after_its_firing_budget(monkeypatch):
 # ----------------------------------------------------------------------------
 
 def logic_table(true_bits=(0, 0, 0, 0), complement_bits=(0, 0, 0, 0), done=1, cal=0):
-    levels = {"dout": 1, "cal_done": done, "cal_l": cal}
+    levels = {"cal_done": done, "cal_l": cal}
     levels.update({f"lt{bit}": true_bits[bit] for bit in range(4)})
     levels.update({f"lc{bit}": complement_bits[bit] for bit in range(4)})
     table = {"time": np.array([0.0, 1e-9])}
@@ -413,13 +413,11 @@ DRAWS   = {"xmrt0": -0.839923e-3, "xmclamp": 5.73692e-3}
 
 
 def bench(monkeypatch, latch, code, calibration_draws=DRAWS):
-    """measure() on the latch model, with the calibration's log written out."""
+    """measure() on the latch model, with the calibration's draws in its log."""
     def calibrate(deck, run, vdd, probes):
         assert probes == draw.probe_commands("xcore", DEVICES)
-        (run / "calibration.log").write_text(
-            "".join(f"{draw.MARK} {name} {value:.6g}\n"
-                    for name, value in calibration_draws.items()))
-        return code
+        return code, "".join(f"{draw.MARK} {name} {value:.6g}\n"
+                             for name, value in calibration_draws.items())
 
     monkeypatch.setattr(offset, "write_decks", lambda run: {"calibration": None, "firing": None})
     monkeypatch.setattr(offset, "calibrate", calibrate)
