@@ -269,8 +269,10 @@ the offset with code 2 was about 0.4 mV, the majority of three firings
 judged it flipped, and the search kept code 1, one step away. The search
 can always leave up to one step, so the step at ff_hot has to come down to
 about 4.5 mV. Every change tried in 1.9 and 1.10 that lowered it either
-slowed the read at ss_cold past its limit or failed to resolve there. The
-row stays open.
+slowed the read at ss_cold past its limit or failed to resolve there. With
+the flip search of 2.6 the worst is 6.09 mV, in seed 18, which starts at
+-11.65 mV and ends at code +1 (CI run of commit 7acebfa). The row stays
+open.
 
 1.13 Reads at 500 MHz
 ---------------------
@@ -373,7 +375,7 @@ figures that it must not move.
 - Flip search. Each firing returns the latch difference over its
   evaluation, and the next firing is placed by regula falsi on it. Every
   flip still ends on two firings that decided opposite ways, now no more
-  than 0.2 mV apart. The firings fell from 52 to 18 to 29 a sample, and
+  than 0.2 mV apart. The firings fell from 52 to between 18 and 29 a sample, and
   the flips moved by 0.16 mV at most against the bisection (tt, ss_cold
   and ff_hot, seeds 1 and 2, signoff sim).
 - System schedule. Power-down lasts two cycles, after which VVDD is below
@@ -418,8 +420,9 @@ present trim unit, so the rest waits for the trim unit of the revised plan.
 ---------------------------------------------------
 
 Once lucsac_column placed the core first, the read bench found no operating
-point at ss_cold (in a CI run made once the core came first), although the
-order of the instances changes no nominal device. The deck held CLK low at time zero, so
+point at ss_cold (a CI run of a commit that never landed, made once the core
+came first), although the order of the instances changes no nominal device.
+The deck held CLK low at time zero, so
 the operating point was solved with the precharge off and the bitlines held
 by their initial conditions. CLK now starts high, which puts the operating
 point in the precharge that the first cycle applies anyway. The read time

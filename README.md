@@ -122,6 +122,11 @@ release is cycle 0.
 | 24 | CAL falls, CAL_DONE rises |
 | 25 | First read |
 
+The column holds no feedback amplifier and no self-biased block, so no
+stability or start-up check applies to it. Its only loop is the latch,
+whose regeneration is the intended action, and the precharge resets it
+before every firing.
+
 ## 5 Benches
 
 Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
