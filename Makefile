@@ -16,7 +16,7 @@ CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml
 
 GENERATED := spice/lucsac_array.sp benches/system_stimulus.sp \
              benches/column_ic.sp benches/array_ic.sp \
-             xschem/lucsac_core.sch xschem/lucsac_ctrl.sch
+             xschem/lucsac_core.sch
 
 all: netlists rtl $(GENERATED)
 
@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 spice/lucsac_array.sp: scripts/gen_array.py
 	python3 $< > $@
 
-xschem/lucsac_core.sch xschem/lucsac_ctrl.sch &: scripts/gen_leaf.py
+xschem/lucsac_core.sch: scripts/gen_leaf.py
 	python3 $< xschem
 
 # ----------------------------------------------------------------------------

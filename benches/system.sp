@@ -4,6 +4,7 @@
 * ============================================================================
 
 .param wake_case=0
+.param sae_delay=0.3n
 .csparam vdd_run={vdd}
 .include $ROOT/spice/lucsac_array.sp
 .include $ROOT/spice/lucsac_column.sp
@@ -69,14 +70,10 @@ xdwl15   wl15_src wl15   vbench 0 bench_drive
 * Run both cases
 * ----------------------------------------------------------------------------
 
-* Reads and the wake are judged on logic levels, so this bench runs at a
-* looser reltol than the header's, which halves its CPU. The split and the
-* offset are measured by the read, readcal and offset benches at 1e-4.
-.option reltol=1e-3
-
 .save v(dout_l) v(cal_done) v(xcol.vvdd)
 + v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3)
 + v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
++ v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i) v(xcol.iso)
 
 .control
 set num_threads=1
@@ -88,16 +85,95 @@ set num_threads=1
 * sample point.
 set xtrtol=7
 
-let stop_written = cycles_written*tclk
-let stop_sleep = cycles_sleep*tclk
-tran 5p $&stop_written 0 100p
-rusage time
-wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
-alterparam wake_case=1
+* SAE timing
+* The timing case reads a 1 and a 0 with the logic in reset, at the
+* header's reltol, because at the cases' reltol the split comes out 1.3 mV
+* high at tt. A late pass finds when each split reaches 30 mV. A second
+* pass fires there, less the delay from SAE to ISO, and its smaller split
+* frozen at the firing (the split as SAE_I reaches a fifth of vdd) corrects
+* the delay once more by the rate at which the split grew in the late pass.
+* Every read of both cases then fires at that delay after the CLK fall, and
+* the analysis prints the split of each of those reads.
+let value = cycles_timing*tclk
+set stop_timing = $&value
+let value = vdd_run/5
+set fire = $&value
+let value = vdd_run/2
+set half = $&value
+let value = 0.5*tclk
+set fall_one = $&value
+let value = 1.5*tclk
+set fall_zero = $&value
+let value = tclk/2 - 0.3n
+set late = $&value
+alterparam wake_case = 2
+alterparam sae_delay = $late
 reset
-tran 5p $&stop_sleep 0 100p
+tran 5p $stop_timing 0 20p
 rusage time
-wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
+let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+meas tran t20_one when split=0.02 rise=1 from=$fall_one
+meas tran t30_one when split=0.03 rise=1 from=$fall_one
+meas tran t40_one when split=0.04 rise=1 from=$fall_one
+meas tran t20_zero when split=-0.02 fall=1 from=$fall_zero
+meas tran t30_zero when split=-0.03 fall=1 from=$fall_zero
+meas tran t40_zero when split=-0.04 fall=1 from=$fall_zero
+meas tran iso_one when v(xcol.iso)=$half rise=1 from=$fall_one
+meas tran iso_zero when v(xcol.iso)=$half rise=1 from=$fall_zero
+
+* the isolation gates freeze the split about when ISO crosses half of vdd
+let delay_one = t30_one - (iso_one - $fall_one - $late) - $fall_one
+let delay_zero = t30_zero - (iso_zero - $fall_zero - $late) - $fall_zero
+let rate = 0.02/(t40_one - t20_one)
+let delay = delay_one
+if delay_zero > delay_one
+  let delay = delay_zero
+  let rate = 0.02/(t40_zero - t20_zero)
+end
+set delay = $&delay
+set rate = $&rate
+
+alterparam sae_delay = $delay
+reset
+tran 5p $stop_timing 0 20p
+rusage time
+let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$fall_one
+meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$fall_zero
+meas tran split_one find split at=$&fire_one
+meas tran split_zero find split at=$&fire_zero
+let smaller = split_one
+if -split_zero < split_one
+  let smaller = -split_zero
+end
+let delay = $delay + (0.03 - smaller)/$rate
+let delay_ps = delay*1e12
+let split_mv = smaller*1e3
+echo "timing: SAE $&delay_ps ps after the CLK fall, split $&split_mv mV one pass before"
+print delay > system_timing.txt
+set delay = $&delay
+
+* Cases
+* Reads and the wake are judged on logic levels, so the cases run at a
+* looser reltol than the header's, which halves their CPU. The split and
+* the offset are measured by the read, readcal and offset benches at 1e-4.
+alterparam sae_delay = $delay
+let value = cycles_written*tclk
+set stop_written = $&value
+let value = cycles_sleep*tclk
+set stop_sleep = $&value
+alterparam wake_case = 0
+reset
+option reltol=1e-3
+tran 5p $stop_written 0 50p
+rusage time
+wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
+alterparam wake_case = 1
+reset
+option reltol=1e-3
+tran 5p $stop_sleep 0 50p
+rusage time
+wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
 print tclk vdd_run > system_params.txt
 .endc
 

@@ -37,7 +37,7 @@ class Cycle:
 
 @dataclass
 class Schedule:
-    name: str
+    name: str                   # written, sleep, timing
     cycles: list = field(default_factory=list)
     reset_low_until: int = 0    # RST_N rises at the start of this cycle
     pd_from: int = 0            # PD rises early in this cycle
@@ -71,6 +71,14 @@ def written():
     schedule.pd_until = schedule.pd_from + SLEEP_CYCLES
     schedule.reset_low_until = schedule.pd_from + 1
     return _readback(schedule)
+
+
+def timing():
+    """Two reads, a 1 and then a 0, with the logic held in reset, that time SAE."""
+    schedule = Schedule("timing")
+    schedule.cycles = [Cycle("read", 1, 0, 1), Cycle("read", 0, 0, 0)]
+    schedule.reset_low_until = len(schedule.cycles) + 1
+    return schedule
 
 
 def long_sleep():

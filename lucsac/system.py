@@ -8,11 +8,14 @@ import sys
 from pathlib import Path
 
 from lucsac import cpu, logic_failed, sequence
-from lucsac.measure import MeasureError, level_bits, read_table, value_at
+from lucsac.measure import MeasureError, crossing, level_bits, read_table, value_at
 
-COLUMNS = ["dout_l", "cal_done", "vvdd",
-           "trim_t0", "trim_t1", "trim_t2", "trim_t3",
-           "trim_c0", "trim_c1", "trim_c2", "trim_c3"]
+TRIMS = ["trim_t0", "trim_t1", "trim_t2", "trim_t3",
+         "trim_c0", "trim_c1", "trim_c2", "trim_c3"]
+COLUMNS = ["dout_l", "cal_done", "vvdd", *TRIMS, "so_t", "so_c", "sae_i"]
+
+# the split is taken as SAE_I reaches this share of vdd
+FIRE_SHARE = 0.2
 
 # a read is failed once the wake has taken this long
 NO_WAKE = 1000
@@ -63,13 +66,38 @@ def analyse(table, schedule, tclk, vdd):
     first_correct = ready == 1 and bits[0] == first_cycle.data
     wake = first_index + 1 - schedule.pd_until if first_correct else NO_WAKE
 
-    trims = [table[name] for name in COLUMNS[3:]]
+    trims = [table[name] for name in TRIMS]
     final = time[-1]
     code = signed_code([level_bits(time, trim, [final], vdd)[0] for trim in trims])
 
     # VVDD a quarter cycle before the cycle in which PD falls
     rail = value_at(time, table["vvdd"], (schedule.pd_until - 0.25) * tclk)
     return errors, wake, code, rail
+
+
+def read_splits(table, schedule, tclk, vdd):
+    """Latch split of every read as it fires, signed so that the data wins."""
+    time = table["time"]
+    splits = []
+    for index, cycle in schedule.read_cycles():
+        fire = crossing(time, table["sae_i"], FIRE_SHARE * vdd, "rise", after=(index + 0.5) * tclk)
+        if fire > (index + 1) * tclk:
+            raise MeasureError(f"SAE_I did not fire in read cycle {index} of {schedule.name}")
+        split = value_at(time, table["so_t"], fire) - value_at(time, table["so_c"], fire)
+        splits.append(split if cycle.data else -split)
+    return splits
+
+
+def read_delay(path):
+    """SAE delay after the CLK fall that the timing passes chose."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no timing file {path}") from error
+    match = re.search(r"^delay\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
+        raise MeasureError(f"{path} has no delay")
+    return float(match.group(1))
 
 
 def analysis_seconds(log):
@@ -88,10 +116,12 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         tclk, vdd = read_parameters(run / "system_params.txt")
-        results = []
+        delay = read_delay(run / "system_timing.txt")
+        results, splits = [], []
         for schedule in (sequence.written(), sequence.long_sleep()):
             table = read_table(run / f"system_{schedule.name}.txt", COLUMNS)
             results.append(analyse(table, schedule, tclk, vdd))
+            splits += read_splits(table, schedule, tclk, vdd)
         cpu = analysis_seconds(run / "run.log")
     except MeasureError as error:
         print(f"system: {error}", file=sys.stderr)
@@ -100,9 +130,12 @@ def main():
     for schedule, (errors, wake, code, rail) in zip(("written", "sleep"), results):
         print(f"case {schedule}: {errors} errors, wake {wake} cycles, code {code}, "
               f"VVDD {round(rail * 1e3)} mV at release")
+    print(f"SAE {delay * 1e12:.0f} ps after the CLK fall, read splits "
+          f"{min(splits) * 1e3:.1f} to {max(splits) * 1e3:.1f} mV")
     print(f"errors = {sum(result[0] for result in results)}")
     print(f"wake_cycles = {max(result[1] for result in results)}")
     print(f"code = {results[0][2]}")
+    print(f"split_mv = {min(splits) * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -1,26 +1,19 @@
 #!/usr/bin/env python3
 # ============================================================================
-# gen_leaf.py    Types out the core and ctrl xschem schematics
+# gen_leaf.py    Types out the core xschem schematic
 # ============================================================================
 
 import sys
 from pathlib import Path
 
 SYMBOLS = {
-    "nmos":   "sg13g2_pr/sg13_lv_nmos.sym",
-    "pmos":   "sg13g2_pr/sg13_lv_pmos.sym",
-    "hvnmos": "sg13g2_pr/sg13_hv_nmos.sym",
-    "hvpmos": "sg13g2_pr/sg13_hv_pmos.sym",
+    "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+    "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
 }
-MODELS = {
-    "nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
-    "hvnmos": "sg13_hv_nmos", "hvpmos": "sg13_hv_pmos",
-}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PITCH_X = 300
 PITCH_Y = 260
 PER_ROW = 8
-CHAIN_L = 0.13
-SLOW_L = 0.13
 
 
 # ----------------------------------------------------------------------------
@@ -91,18 +84,9 @@ class Sheet:
         self._note(x - 40, y + 50, note)
 
     # static CMOS gates, each device drawn
-    def inv(self, name, a, y, vdd, wn=0.3, wp=0.6, l=0.13, note=None, hv=False):
-        n, p = ("hvnmos", "hvpmos") if hv else ("nmos", "pmos")
-        self.mos(f"MN{name}", n, y, a, "VSS", "VSS", wn, l if not hv else max(l, 0.45), note=note)
-        self.mos(f"MP{name}", p, y, a, vdd, vdd, wp, l if not hv else max(l, 0.4))
-
-    def nand2(self, name, a, b, y, vdd, wn=0.4, wp=0.6, l=0.13, note=None, hv=False):
-        n, p = ("hvnmos", "hvpmos") if hv else ("nmos", "pmos")
-        ln, lp = (max(l, 0.45), max(l, 0.4)) if hv else (l, l)
-        self.mos(f"MN{name}A", n, y, a, f"{name}_X", "VSS", wn, ln, note=note)
-        self.mos(f"MN{name}B", n, f"{name}_X", b, "VSS", "VSS", wn, ln)
-        self.mos(f"MP{name}A", p, y, a, vdd, vdd, wp, lp)
-        self.mos(f"MP{name}B", p, y, b, vdd, vdd, wp, lp)
+    def inv(self, name, a, y, vdd, wn=0.3, wp=0.6, l=0.13, note=None):
+        self.mos(f"MN{name}", "nmos", y, a, "VSS", "VSS", wn, l, note=note)
+        self.mos(f"MP{name}", "pmos", y, a, vdd, vdd, wp, l)
 
     def nor2(self, name, a, b, y, vdd, wn=0.3, wp=1.0, l=0.13, note=None):
         self.mos(f"MN{name}A", "nmos", y, a, "VSS", "VSS", wn, l, note=note)
@@ -233,108 +217,10 @@ def core():
     return s
 
 
-# ----------------------------------------------------------------------------
-# lucsac_ctrl
-# ----------------------------------------------------------------------------
-
-def ctrl():
-    pins = ([("in", name) for name in ("CLK", "SAE", "WE", "DIN", "COL0", "COL1", "CAL", "PD")]
-            + [("out", "PCB_N"), ("out", "PCS_N")]
-            + [("out", f"RSEL_N{c}") for c in range(COLUMNS)]
-            + [("out", f"WSEL{c}") for c in range(COLUMNS)]
-            + [("out", name) for name in ("WD_T", "WD_C", "ISO", "SAE_I")]
-            + [("io", "VVDD"), ("io", "VDDP"), ("io", "VSS")])
-    s = Sheet("lucsac_ctrl", "precharge, mux, write and sense timing", pins)
-
-    s.section("clock")
-    s.inv("CK1", "CLK", "PCS_N", "VVDD", wn=0.4, wp=0.8,
-          note="PCS_N is the inverted clock, on three sense-line PMOS")
-    s.inv("CK2", "PCS_N", "CLK_I", "VVDD", wn=0.4, wp=0.8)
-
-    s.section("power-down, on VDDP")
-    s.inv("PD", "PD", "PD_N", "VDDP", wn=0.3, wp=0.6, hv=True)
-
-    # Final stages on VDDP: an lv PMOS pulls up, since its gate falls with
-    # VVDD and it then holds its output at VDDP with no voltage across it.
-    # The pull-down stacks an hv footer that PD turns off, and an hv keeper
-    # forces the output high whatever the collapsed rail leaves on the gate.
-    # In power-down the footer's drain leaks down to about 0.2 V, so the lv
-    # NMOS above it holds most of VDDP, off and in series with the footer.
-    s.section("bitline precharge, final stage forced high by PD")
-    s.mos("MPPCB", "pmos", "PCB_N", "CLK_I", "VDDP", "VDDP", 1.5, 0.13,
-          note="releases 12 precharge gates within 60 ps")
-    s.mos("MNPCB", "nmos", "PCB_N", "CLK_I", "PCB_X", "VSS", 0.8, 0.13)
-    s.mos("MFPCB", "hvnmos", "PCB_X", "PD_N", "VSS", "VSS", 2.0, 0.45,
-          note="hv footer, limits the leakage in power-down")
-    s.mos("MKPCB", "hvpmos", "PCB_N", "PD_N", "VDDP", "VDDP", 0.3, 0.4,
-          note="hv keeper, on in power-down only")
-
-    s.section("column decode")
-    s.inv("C0", "COL0", "COL0_N", "VVDD")
-    s.inv("C1", "COL1", "COL1_N", "VVDD")
-    for c in range(COLUMNS):
-        a = "COL0" if c & 1 else "COL0_N"
-        b = "COL1" if c & 2 else "COL1_N"
-        s.nand2(f"SEL{c}", a, b, f"SEL_N{c}", "VVDD")
-
-    s.section("read legs, on while CLK is high too")
-    for c in range(COLUMNS):
-        s.nor2(f"RD{c}", f"SEL_N{c}", "WE", f"RD{c}", "VVDD")
-        s.mos(f"MPRS{c}", "pmos", f"RSEL_N{c}", f"RD{c}", "VDDP", "VDDP", 1.0, 0.13,
-              note="n-well and source on VDDP" if c == 0 else None)
-        s.mos(f"MNRS{c}", "nmos", f"RSEL_N{c}", f"RD{c}", f"RS{c}_X", "VSS", 0.6, 0.13)
-        s.mos(f"MFRS{c}", "hvnmos", f"RS{c}_X", "PD_N", "VSS", "VSS", 1.5, 0.45)
-        s.mos(f"MKRS{c}", "hvpmos", f"RSEL_N{c}", "PD_N", "VDDP", "VDDP", 0.3, 0.4)
-
-    s.section("write select and data, access phase only")
-    s.nand2("WR", "WE", "PCS_N", "WR_N", "VVDD")
-    for c in range(COLUMNS):
-        s.nor2(f"WS{c}", f"SEL_N{c}", "WR_N", f"WSEL{c}", "VVDD", wn=0.4, wp=1.2)
-    s.inv("DIN", "DIN", "DIN_N", "VVDD")
-    s.nor2("WDT", "WR_N", "DIN", "WD_T", "VVDD", wn=0.5, wp=1.5)
-    s.nor2("WDC", "WR_N", "DIN_N", "WD_C", "VVDD", wn=0.5, wp=1.5)
-
-    s.section("calibration firing, delayed after CLK falls")
-    s.nand2("CD0", "CAL", "PCS_N", "CD1", "VVDD", wn=0.3, wp=0.3, l=CHAIN_L,
-            note="idle outside calibration")
-    for stage in range(1, 4):
-        s.inv(f"CD{stage}", f"CD{stage}", f"CD{stage + 1}", "VVDD",
-              wn=0.15, wp=0.3, l=CHAIN_L)
-
-    s.section("isolation, from SAE or the calibration firing")
-    s.nor2("FR", "SAE", "CD4", "FIRE_N", "VVDD", wn=0.4, wp=0.8)
-    s.nor2("ISO", "CLK_I", "FIRE_N", "ISO", "VVDD", wn=0.3, wp=1.2,
-           note="low at once when CLK rises")
-
-    s.section("tail enable, 120 ps or more after ISO")
-    for stage in range(2):
-        a = "ISO" if stage == 0 else f"SD{stage}"
-        s.inv(f"SD{stage}", a, f"SD{stage + 1}", "VVDD", wn=0.15, wp=0.3, l=SLOW_L,
-              note="isolation gates are off before the tail fires" if stage == 0 else None)
-    s.nand2("SAE", "ISO", "SD2", "SAE_N", "VVDD", wn=0.4, wp=0.4)
-    s.inv("SAE", "SAE_N", "SAE_I", "VVDD", wn=0.4, wp=0.8)
-
-    s.section("wire loads")
-    s.cap("CPCB", "PCB_N", "3f", "about 12 um across the four columns")
-    s.cap("CPCS", "PCS_N", "2f")
-    for c in range(COLUMNS):
-        s.cap(f"CRS{c}", f"RSEL_N{c}", "2f")
-        s.cap(f"CWS{c}", f"WSEL{c}", "2f")
-    s.cap("CWDT", "WD_T", "1f")
-    s.cap("CWDC", "WD_C", "1f")
-    s.cap("CISO", "ISO", "2f")
-    s.cap("CSAE", "SAE_I", "2f")
-    for stage in range(1, 5):
-        s.cap(f"CCD{stage}", f"CD{stage}", "0.5f")
-    for stage in range(1, 3):
-        s.cap(f"CSD{stage}", f"SD{stage}", "0.5f")
-    return s
-
-
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("xschem")
-    for sheet in (core(), ctrl()):
-        (folder / f"{sheet.cell}.sch").write_text(sheet.text())
+    sheet = core()
+    (folder / f"{sheet.cell}.sch").write_text(sheet.text())
 
 
 if __name__ == "__main__":

@@ -16,8 +16,11 @@ VDD = 1.2
 # Synthetic waveforms
 # ----------------------------------------------------------------------------
 
-def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0):
-    """Ideal bench outputs of one case, sampled every tenth of a cycle."""
+def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0, splits=None):
+    """Ideal bench outputs of one case, sampled every tenth of a cycle.
+
+    SAE_I rises from 0.6 to 0.7 of each read cycle, so it crosses a fifth of
+    VDD at 0.62, and the latch split holds through the cycle."""
     time = np.arange(0, schedule.length() * 10 + 1) * TCLK / 10
     cycle = np.floor(time / TCLK).astype(int)
 
@@ -42,7 +45,17 @@ def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0):
     true_side = bits if code > 0 else [0] * 4
     complement = bits if code < 0 else [0] * 4
     trims = [np.full_like(time, bit * VDD) for bit in true_side + complement]
-    return dict(zip(["time"] + system.COLUMNS, [time, dout, done, vvdd] + trims))
+
+    so_t = np.full_like(time, VDD)
+    so_c = np.full_like(time, VDD)
+    sae_i = np.zeros_like(time)
+    phase = np.round(time / TCLK * 10).astype(int) % 10
+    for number, (index, read) in enumerate(schedule.read_cycles()):
+        split = 0.03 if splits is None else splits[number]
+        here = cycle == index
+        so_c[here] -= split if read.data else -split
+        sae_i[here & (phase >= 7)] = VDD
+    return dict(zip(["time"] + system.COLUMNS, [time, dout, done, vvdd] + trims + [so_t, so_c, sae_i]))
 
 
 def analyse(schedule, **options):
@@ -104,6 +117,50 @@ def test_wrong_first_read_fails_the_wake():
 def test_late_calibration_fails_the_wake():
     errors, wake, _, _ = analyse(sequence.written(), done_late=2)
     assert (errors, wake) == (1, system.NO_WAKE)
+
+
+def test_read_splits_are_signed_toward_the_data():
+    schedule = sequence.written()
+    count = len(schedule.read_cycles())
+    splits = [0.031 + 0.001 * number for number in range(count)]
+    table = waveforms(schedule, splits=splits)
+    assert system.read_splits(table, schedule, TCLK, VDD) == pytest.approx(splits)
+
+
+def test_read_split_on_the_wrong_side_is_negative():
+    schedule = sequence.long_sleep()
+    count = len(schedule.read_cycles())
+    splits = [0.03] * count
+    splits[3] = -0.012
+    found = system.read_splits(waveforms(schedule, splits=splits), schedule, TCLK, VDD)
+    assert min(found) == pytest.approx(-0.012)
+    assert found[3] == pytest.approx(-0.012)
+
+
+def test_read_without_a_firing_fails():
+    schedule = sequence.written()
+    table = waveforms(schedule)
+    last = schedule.read_cycles()[-1][0]
+    cycle = np.floor(table["time"] / TCLK).astype(int)
+    table["sae_i"][cycle == last] = 0.0
+    with pytest.raises(MeasureError):
+        system.read_splits(table, schedule, TCLK, VDD)
+
+
+def test_delay_file(tmp_path):
+    path = tmp_path / "system_timing.txt"
+    path.write_text("delay = 3.120000e-10\n")
+    assert system.read_delay(path) == pytest.approx(312e-12)
+    path.write_text("delay = garbled\n")
+    with pytest.raises(MeasureError):
+        system.read_delay(path)
+
+
+def test_timing_case_holds_the_logic_in_reset():
+    schedule = sequence.timing()
+    assert [cycle.data for _, cycle in schedule.read_cycles()] == [1, 0]
+    assert schedule.reset_low_until > schedule.length()
+    assert schedule.pd_from == schedule.pd_until == 0
 
 
 def test_run_that_stops_early_fails():
