@@ -23,7 +23,6 @@ SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 COLUMNS       = 4
 FULL_SCALE    = 15
-PROBE_CODE    = 8         # code whose flip against code 0 gives the step
 RESOLUTION    = 0.2e-3    # widest final bracket of every flip
 LIMIT         = 0.1       # widest excursion before a search gives up
 STEP_GUESS    = 4.5e-3    # trim step assumed before one is measured
@@ -325,7 +324,8 @@ def find_flip(decide, center, span, resolution=RESOLUTION, limit=LIMIT, referenc
 # ----------------------------------------------------------------------------
 
 def trim_step(pre, probed, probe_code):
-    """Offset shift a unit of code, from the flips at code 0 and probe_code.
+    """Offset shift a unit of code, from the flips at code 0 and probe_code;
+    at code 15 it is the full scale averaged over the units.
 
     A positive code trims the T side, which moves the flip up, so a trim that
     acts backwards gives a negative step.
@@ -343,7 +343,7 @@ def residual(columns):
 
 
 def figures_text(results):
-    names = ["residual_mv", "pre_offset_mv", "code", "trim_step_mv", "cpu_s"]
+    names = ["residual_mv", "pre_offset_mv", "code", "lsb_mv", "full_scale_mv", "cpu_s"]
     lines = []
     for name in names:
         if name not in results:
@@ -575,8 +575,11 @@ def measure(run, vdd, devices):
         step = trim_step(pre, columns[0], code) if code else STEP_GUESS
         if not STEP_GUESS / 4 < step < 4 * STEP_GUESS:
             step = STEP_GUESS
-        probe = PROBE_CODE if code >= 0 else -PROBE_CODE
-        probed = flip(firing, probe, 0, pre + probe * step, 2e-3)
+
+        # the trim compresses, so the step is taken at code 1 and over code 15
+        side = 1 if code >= 0 else -1
+        least = flip(firing, side, 0, pre + side * step, 2e-3)
+        full = flip(firing, side * FULL_SCALE, 0, pre + side * FULL_SCALE * step, 4e-3)
         firing_draws = "".join(session.run(*draw.probe_commands("xcore", devices)))
     finally:
         status = session.close()
@@ -587,8 +590,10 @@ def measure(run, vdd, devices):
     return {"residual_mv":   1e3 * float(residual(columns)),
             "pre_offset_mv": 1e3 * float(pre),
             "code":          code,
-            "trim_step_mv":  1e3 * float(trim_step(pre, probed, probe)),
-            "flips":         {"calibrated code": columns, "code 0": [pre], f"code {probe:+d}": [probed]},
+            "lsb_mv":        1e3 * float(trim_step(pre, least, side)),
+            "full_scale_mv": 1e3 * float(trim_step(pre, full, side * FULL_SCALE)),
+            "flips":         {"calibrated code": columns, "code 0": [pre],
+                              f"code {side:+d}": [least], f"code {side * FULL_SCALE:+d}": [full]},
             "firings":       firing.count}
 
 

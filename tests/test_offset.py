@@ -316,15 +316,15 @@ def test_trim_step_needs_a_code():
 
 def test_figures_text():
     results = {"residual_mv": 2.345, "pre_offset_mv": -12.5, "code": -4,
-               "trim_step_mv": 2.71, "cpu_s": 22.04}
+               "lsb_mv": 2.71, "full_scale_mv": 2.38, "cpu_s": 22.04}
     lines = figures_text(results).splitlines()
     assert lines == ["residual_mv = 2.35", "pre_offset_mv = -12.50", "code = -4",
-                     "trim_step_mv = 2.71", "cpu_s = 22.04"]
+                     "lsb_mv = 2.71", "full_scale_mv = 2.38", "cpu_s = 22.04"]
 
 
 def test_figures_text_rejects_missing_and_nan():
-    results = {"residual_mv": 2.0, "pre_offset_mv": 1.0, "code": 3, "trim_step_mv": 2.7,
-               "cpu_s": 20.0}
+    results = {"residual_mv": 2.0, "pre_offset_mv": 1.0, "code": 3, "lsb_mv": 2.7,
+               "full_scale_mv": 2.5, "cpu_s": 20.0}
     with pytest.raises(MeasureError):
         figures_text({name: value for name, value in results.items() if name != "cpu_s"})
     with pytest.raises(MeasureError):
@@ -340,8 +340,9 @@ class ModelLatch:
 
     POINTS = 60
 
-    def __init__(self, offsets, late=30.0, step=0.0):
+    def __init__(self, offsets, late=30.0, step=0.0, compression=0.0):
         self.offsets = offsets
+        self.compression = compression
         self.draws = dict(DRAWS)
         self.late = late
         self.step = step
@@ -382,7 +383,8 @@ class ModelLatch:
                 assert self.sources.get(f"vbt{other}", 0.0) == 0.0
         code = sum((int(self.sources.get(f"vpt{bit}", 0) > VDD / 2)
                     - int(self.sources.get(f"vpc{bit}", 0) > VDD / 2)) << bit for bit in range(4))
-        return split, self.offsets[column] + self.step * code
+        shift = self.step * code / (1 + self.compression * abs(code))
+        return split, self.offsets[column] + shift
 
     def close(self):
         return 0
@@ -431,8 +433,10 @@ def test_measure_against_the_latch_model(monkeypatch, tmp_path):
     assert results["code"] == 8
     assert results["residual_mv"] == pytest.approx(1.0, abs=0.1)
     assert results["pre_offset_mv"] == pytest.approx(-20.3, abs=0.1)
-    assert results["trim_step_mv"] == pytest.approx(2.5, abs=0.025)
-    assert results["firings"] <= offset.WARM_UP + 6 * 4
+    # each flip is known to half the 0.2 mV bracket
+    assert results["lsb_mv"] == pytest.approx(2.5, abs=0.2)
+    assert results["full_scale_mv"] == pytest.approx(2.5, abs=0.025)
+    assert results["firings"] <= offset.WARM_UP + 7 * 4
 
 
 def test_measure_probes_the_complement_side_for_a_negative_code(monkeypatch, tmp_path):
@@ -441,8 +445,17 @@ def test_measure_probes_the_complement_side_for_a_negative_code(monkeypatch, tmp
     results = offset.measure(tmp_path, VDD, DEVICES)
     assert results["residual_mv"] == pytest.approx(1.4, abs=0.1)
     assert results["pre_offset_mv"] == pytest.approx(12.1, abs=0.1)
-    assert results["trim_step_mv"] == pytest.approx(3.1, abs=0.025)
-    assert "code -8" in results["flips"]
+    assert results["lsb_mv"] == pytest.approx(3.1, abs=0.2)
+    assert results["full_scale_mv"] == pytest.approx(3.1, abs=0.025)
+    assert "code -1" in results["flips"] and "code -15" in results["flips"]
+
+
+def test_measure_takes_the_step_at_code_1_and_over_code_15(monkeypatch, tmp_path):
+    latch = ModelLatch([-20.3e-3, -19.5e-3, -21e-3, -20.2e-3], step=3e-3, compression=0.02)
+    bench(monkeypatch, latch, 7)
+    results = offset.measure(tmp_path, VDD, DEVICES)
+    assert results["lsb_mv"] == pytest.approx(3 / 1.02, abs=0.2)
+    assert results["full_scale_mv"] == pytest.approx(3 / 1.3, abs=0.025)
 
 
 @pytest.mark.parametrize("device", ["xmrt0", "xmclamp"])
