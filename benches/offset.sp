@@ -120,7 +120,7 @@ xdclk  clk_src  clk     vbench 0 bench_drive
 xdclkl clkl_src clk_log vbench 0 bench_drive
 xdrst  rst_src  rst_n   vbench 0 bench_drive
 
-xcal clk_log rst_n low dout_l cal_l cal_done
+xcal clk_log rst_n vddl dout_l cal_l cal_done
 + lt0 lt1 lt2 lt3 lc0 lc1 lc2 lc3 vddl 0 lucsac_cal_cosim
 
 .else

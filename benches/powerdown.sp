@@ -29,7 +29,7 @@ xctrl clk low low low low low cal_v pd pcb_n pcs_n
 + rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
 + wd_t wd_c iso sae_i vvdd vddp 0 lucsac_ctrl
 
-xheader pd vddp vvdd 0 lucsac_header
+xheader pd vddp vvdd vddlh vvddl clr_n 0 lucsac_header
 
 xarray low low low low low low low low low low low low low low low low
 + blt0 blt1 blt2 blt3 blc0 blc1 blc2 blc3 vdda 0 lucsac_array
@@ -55,6 +55,9 @@ xpre3 pcb_n pblt3 pblc3 vvdd vddp 0 lucsac_colpre
 vdda   vdda   0 {vdd}
 vddp   vddp   0 {vdd}
 vddl   vddl   0 {vdd}
+
+* the header takes VDDL apart from the DOUT load, which is outside the IP
+vddlh  vddlh  0 {vdd}
 vbench vbench 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -78,7 +81,7 @@ xload  dout_l dout vddl 0 sg13g2_buf_1
 * checkerboard, so that every bitline has cells pulling it both ways
 .include $ROOT/benches/array_ic.sp
 
-.save i(vddp) i(vmt0) i(vmt1) i(vmt2) i(vmt3) i(vmc0) i(vmc1) i(vmc2) i(vmc3)
+.save i(vddp) i(vddlh) v(vvddl) v(clr_n) i(vmt0) i(vmt1) i(vmt2) i(vmt3) i(vmc0) i(vmc1) i(vmc2) i(vmc3)
 + v(vvdd) v(blt0) v(blc0) v(blt1) v(blc1) v(xarray.xr0c0.q) v(xarray.xr1c0.q)
 
 * ----------------------------------------------------------------------------
@@ -93,6 +96,9 @@ let settled = tpd + 50n
 tran 20p $&stop 0 5n
 let bitlines = i(vmt0)+i(vmt1)+i(vmt2)+i(vmt3)+i(vmc0)+i(vmc1)+i(vmc2)+i(vmc3)
 meas tran supply_p avg i(vddp) from=$&from to=$&stop
+meas tran supply_l avg i(vddlh) from=$&from to=$&stop
+meas tran logic_rail max v(vvddl) from=$&from to=$&stop
+meas tran clear max v(clr_n) from=$&from to=$&stop
 meas tran into_periphery avg bitlines from=$&from to=$&stop
 meas tran rail avg v(vvdd) from=$&from to=$&stop
 meas tran blt_entry find v(blt0) at=$&settled
@@ -105,13 +111,17 @@ let counted = into_periphery
 if into_periphery < 0
   let counted = 0
 end
-let periphery = (-supply_p + counted)*1e9
+let periphery = (-supply_p - supply_l + counted)*1e9
 let vddp_part = -supply_p*1e9
+let vddl_part = -supply_l*1e9
+let logic_rail_mv = logic_rail*1e3
+let clear_mv = clear*1e3
 let bitline_part = into_periphery*1e9
 let drift_t = (blt_end - blt_entry)*1e3
 let drift_c = (blc_end - blc_entry)*1e3
 let rail_mv = rail*1e3
-echo "power-down: VDDP $&vddp_part nA, bitlines $&bitline_part nA, rail $&rail_mv mV"
+echo "power-down: VDDP $&vddp_part nA, VDDL $&vddl_part nA, bitlines $&bitline_part nA, rail $&rail_mv mV"
+echo "power-down: VVDDL at most $&logic_rail_mv mV, CLR_N at most $&clear_mv mV"
 echo "periphery_na = $&periphery"
 echo "bitline_drift_t_mv = $&drift_t"
 echo "bitline_drift_c_mv = $&drift_c"

@@ -6,6 +6,7 @@
 .include $ROOT/spice/lucsac_array.sp
 .include $ROOT/spice/lucsac_column.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/benches/logic_load.sp
 
 .param tclk=4n
 .param tsae1={2*tclk-0.3n}
@@ -22,7 +23,13 @@
 xcol wl0 wl1 low low low low low low low low low low low low low low
 + clk sae low low low low low low
 + low low low low low low low low
-+ dout dout_l vdda vddp vddl 0 lucsac_column
++ dout vdda vddp vddlc vvddl clr_n 0 lucsac_column
+
+* The logic has stopped its clock after the calibration, so its stand-in
+* holds CAL_DONE high, and its rail is fed apart to give the logic's
+* energy a read.
+xlogic clk vvddl vvddl 0 logic_load
+xload  dout_l dout vddl 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -31,6 +38,7 @@ xcol wl0 wl1 low low low low low low low low low low low low low low
 vdda   vdda   0 {vdd}
 vddp   vddp   0 {vdd}
 vddl   vddl   0 {vdd}
+vddlc  vddlc  0 {vdd}
 vbench vbench 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -60,7 +68,7 @@ xdlow low_src low  vbench 0 bench_drive
 .ic v(xcol.xcore.q)=0 v(xcol.xcore.qb)={vdd}
 
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c)
-+ v(xcol.iso) v(xcol.sae_i) i(vdda) i(vddp)
++ v(xcol.iso) v(xcol.sae_i) i(vdda) i(vddp) i(vddlc)
 
 * ----------------------------------------------------------------------------
 * Passes
@@ -158,6 +166,8 @@ meas tran charge_a_one integ i(vdda) from=$start1 to=$&stop1
 meas tran charge_p_one integ i(vddp) from=$start1 to=$&stop1
 meas tran charge_a_zero integ i(vdda) from=$start2 to=$&stop2
 meas tran charge_p_zero integ i(vddp) from=$start2 to=$&stop2
+meas tran charge_l_one integ i(vddlc) from=$start1 to=$&stop1
+meas tran charge_l_zero integ i(vddlc) from=$start2 to=$&stop2
 
 if level_one < 1.6*half or level_zero > 0.4*half
   echo "read: wrong data, $&level_one V after the 1 read, $&level_zero V after the 0 read"
@@ -187,9 +197,16 @@ let energy = energy_one
 if energy_zero > energy_one
   let energy = energy_zero
 end
+let logic_one = -charge_l_one*$supply*1e15
+let logic_zero = -charge_l_zero*$supply*1e15
+let logic = logic_one
+if logic_zero > logic_one
+  let logic = logic_zero
+end
 echo "read_time_ns = $&read_time"
 echo "split_mv = $&split_min"
 echo "read_energy_fj = $&energy"
+echo "logic_energy_fj = $&logic"
 
 .endc
 

@@ -37,7 +37,9 @@
 xcol wl0 wl1 low low low low low low low low low low low low low low
 + clk sae low low low low low low
 + trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ dout dout_l vdda vddp vddl 0 lucsac_column
++ dout vdda vddp vddl vvddl clr_n 0 lucsac_column
+
+xload dout_l dout vddl 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -10,6 +10,7 @@
 .include $ROOT/spice/lucsac_column.sp
 .include $ROOT/spice/lucsac_cal_cosim.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/benches/logic_load.sp
 .include $ROOT/benches/system_stimulus.sp
 
 * ----------------------------------------------------------------------------
@@ -22,11 +23,15 @@
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + clk sae we din col0 col1 pd cal
 + trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ dout dout_l vdda vddp vddl 0 lucsac_column
++ dout vdda vddp vddl vvddl clr_n 0 lucsac_column
 
-xcal clk rst_n pd dout_l cal cal_done
+* d_cosim draws no current, so a stand-in of the logic's clock load sits on
+* its rail and stops with CAL_DONE as the logic's clock gate does
+xcal clk rst_n clr_n dout_l cal cal_done
 + trim_t0 trim_t1 trim_t2 trim_t3 trim_c0 trim_c1 trim_c2 trim_c3
-+ vddl 0 lucsac_cal_cosim
++ vvddl 0 lucsac_cal_cosim
+xlogic clk cal_done vvddl 0 logic_load
+xload  dout_l dout vddl 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -73,7 +78,7 @@ xdwl15   wl15_src wl15   vbench 0 bench_drive
 .save v(dout_l) v(cal_done) v(xcol.vvdd)
 + v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3)
 + v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3)
-+ v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i) v(xcol.iso)
++ v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i) v(xcol.iso) v(clr_n) v(vvddl)
 
 .control
 set num_threads=1
@@ -88,12 +93,11 @@ set xtrtol=7
 * SAE timing
 * The timing case reads a 1 and a 0 with the logic in reset, at the
 * header's reltol, because at the cases' reltol the split comes out 1.3 mV
-* high at tt. A late pass finds when each split reaches 30 mV. A second
-* pass fires there, less the delay from SAE to ISO, and its smaller split
-* frozen at the firing (the split as SAE_I reaches a fifth of vdd) corrects
-* the delay once more by the rate at which the split grew in the late pass.
-* Every read of both cases then fires at that delay after the CLK fall, and
-* the analysis prints the split of each of those reads.
+* high at tt. A late pass finds when each split reaches 30 mV. Two passes
+* then fire there, less the delay from SAE to ISO, and move the delay by
+* the secant on the smaller split frozen at the firing (the split as SAE_I
+* reaches a fifth of vdd). Every read of both cases fires at the delay that
+* the last secant gives, and the analysis prints the split of those reads.
 let value = cycles_timing*tclk
 set stop_timing = $&value
 let value = vdd_run/5
@@ -133,22 +137,39 @@ end
 set delay = $&delay
 set rate = $&rate
 
-alterparam sae_delay = $delay
-reset
-tran 5p $stop_timing 0 20p
-rusage time
-let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
-meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$fall_one
-meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$fall_zero
-meas tran split_one find split at=$&fire_one
-meas tran split_zero find split at=$&fire_zero
-let smaller = split_one
-if -split_zero < split_one
-  let smaller = -split_zero
+set passes = 0
+repeat 2
+  alterparam sae_delay = $delay
+  reset
+  tran 5p $stop_timing 0 20p
+  rusage time
+  let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+  meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$fall_one
+  meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$fall_zero
+  meas tran split_one find split at=$&fire_one
+  meas tran split_zero find split at=$&fire_zero
+  let smaller = split_one
+  if -split_zero < split_one
+    let smaller = -split_zero
+  end
+
+  * secant once two passes exist
+  if $passes > 0
+    let slope = (smaller - $past_split)/($delay - $past_delay)
+    if slope > 0.1*$rate
+      set rate = $&slope
+    end
+  end
+  let value = $passes + 1
+  set passes = $&value
+  set past_delay = $delay
+  set past_split = $&smaller
+  let value = $delay + (0.03 - smaller)/$rate
+  set delay = $&value
 end
-let delay = $delay + (0.03 - smaller)/$rate
+let delay = $delay
 let delay_ps = delay*1e12
-let split_mv = smaller*1e3
+let split_mv = $past_split*1e3
 echo "timing: SAE $&delay_ps ps after the CLK fall, split $&split_mv mV one pass before"
 print delay > system_timing.txt
 set delay = $&delay
@@ -167,13 +188,13 @@ reset
 option reltol=1e-3
 tran 5p $stop_written 0 50p
 rusage time
-wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
+wrdata system_written.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i) v(clr_n) v(vvddl)
 alterparam wake_case = 1
 reset
 option reltol=1e-3
 tran 5p $stop_sleep 0 50p
 rusage time
-wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i)
+wrdata system_sleep.txt v(dout_l) v(cal_done) v(xcol.vvdd) v(trim_t0) v(trim_t1) v(trim_t2) v(trim_t3) v(trim_c0) v(trim_c1) v(trim_c2) v(trim_c3) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.sae_i) v(clr_n) v(vvddl)
 print tclk vdd_run > system_params.txt
 .endc
 

@@ -287,6 +287,218 @@ counts to the first correct read, so it prints 26 cycles at sf_cold while
 later reads fail, and 1000 at tt, ss_cold and fs_hot. This is not fixed in
 this cut.
 
+Once the system bench timed SAE itself, its timing case at 500 MHz showed
+the cause at tt. At the same SAE delay the read of a 1 parted the latch by
+27.6 mV, and the read of a 0 that follows it, after 1 ns of precharge, by
+only 18.5 mV, so the latch and sense lines still held part of the previous
+decision. The calibration then ended at code -15 with 18 read errors
+(signoff sim system at tt, tclk_ns = 2.0, on commit ee13098). This is the
+memory that the trim unit study of 1.14 measures, and it waits for the
+reset of the latch nodes that the new unit brings.
+
+1.14 Trim unit topologies compared
+----------------------------------
+
+Two unit topologies were compared with the present unit in core-alone
+decks (the firing deck of the offset bench, nominal devices, code on pins,
+flips to 0.1 mV), each with latch PMOS of 2.0 um in place of 6.0 um. In the
+parked-source unit, an nFET with the gate and drain of the input nFET of
+its side has its source on a node that a switch joins to the tail when the
+bit is on, and a PMOS parks it on the unit's own drain when the bit is off.
+In the static-gate unit, an nFET from the latch node to the tail has its
+gate on the buffered trim bit. Memory is the move of the flip at code +8
+between 1 ns and 10 ns of precharge, each probe firing following a firing
+decided the other way by 50 mV. The table gives the best variant of each.
+
+.. list-table:: Trim units compared (scratch core decks)
+   :header-rows: 1
+   :widths: 25 15 15 15 10 10 10
+
+   * - Unit
+     - Step at code 1, ss_cold / tt / ff_hot (mV)
+     - Step over code 15 (mV)
+     - Memory, ss_cold / ff_hot (mV)
+     - Tail load (fF)
+     - Core energy a cycle, tt (fJ)
+     - SAE_I to DOUT, ss_cold (ns)
+   * - Present unit, latch PMOS 6.0 um
+     - 4.77 at tt
+     - 4.49 at tt (code 8)
+     - not run
+     - 45
+     - 126
+     - 0.66 / 0.78
+   * - Parked source, unit 0.15/0.6, no tail precharge
+     - 2.81 / 3.76 / 3.56
+     - 2.91 / 3.81 / 3.64
+     - fails (no flip found)
+     - 4.5
+     - 84
+     - 0.54 / 0.66
+   * - Parked source, unit 0.15/0.6, tail precharged
+     - 3.33 / 4.28 / 3.81
+     - 3.55 / 4.43 / 3.95
+     - 37 to 51 / 7.5 to 8.4
+     - 4.7
+     - 98
+     - 0.57 / 0.69
+   * - Static gate, unit 0.15/1.0, tail precharged
+     - 10.51 / 5.11 / -1.65
+     - over 9.1 / 5.09 / 0.40
+     - 0.59 / 0.09
+     - 10.2
+     - 64 to 83
+     - 0.49 / 0.61
+   * - Static gate, two devices in series, L 0.13 and 1.0 um
+     - 5.62 / 3.89 / 1.78
+     - 3.79 / 2.80 / 1.98
+     - 1.89 / 0.74
+     - 14.9
+     - 64 to 93
+     - not run
+
+Neither topology meets the budgets of 1.8 to 3.0 mV a unit with a spread
+of 1.6:1 and 0.3 mV of memory. The step of the parked-source unit is mostly
+capacitive: turning a bit on moves the source node's capacitance from the
+latch node to the tail, about 5 mV a unit, against less than 1 mV from the
+unit current, while the unit's gate on the other node acts the other way
+as the tail falls. A unit L of 0.6 um balances the two over the corners
+(1.36:1), but the step stays about a quarter above 3.0 mV at tt and
+ff_hot. An nFET park lifts the source node only to VDD less a threshold,
+so the parked unit conducts, and the park must be a PMOS. The static-gate
+unit's current is cancelled by the channel charge that it adds to its own
+latch node once it is on, so its step changes sign between ss_cold and
+ff_hot at every length from 1.0 to 1.3 um. A gate on a divided VVDD keeps
+the sign, but a divider stiff enough to hold against the units' gate charge
+draws about 46 fJ a cycle and still left 3.6 to 4.4 mV of memory.
+
+The two studies disagree on memory. The parked-source decks started each
+transient from zero with uic and found a latch node still at 0.31 V at the
+end of a 1 ns precharge at ss_cold, while the static-gate decks started
+from the operating point with two firings of 150 mV after every code
+change, and found 0.14 mV of memory in the core with no trim at all. The
+parked-source unit is therefore being measured again with the second
+method, with a stronger reset of the latch nodes, before a unit is chosen.
+The present unit stays in the design until then.
+
+1.15 Read energy by block
+-------------------------
+
+A scratch copy of the read bench fed each block from its own branch of
+VVDD (nominal tt, the same SAE timing passes as the energy bench), and gave
+the split below for the read of a 1, against the budgets of the plan.
+
+.. list-table:: Read energy of a 1 at tt (scratch read deck)
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Block
+     - Energy (fJ)
+     - Budget (fJ)
+   * - Bitline precharge and equalize, and the sense-line precharge and
+       isolation gates of the core
+     - 88.7
+     - 35
+   * - Latch with trim units, tail, equalizer and their gate
+     - 101.7
+     - 40
+   * - Control block, on VVDD and on VDDP
+     - 89.9
+     - 40
+   * - Set-reset latch, latch-node buffers and DOUT
+     - 16.2
+     - 15
+   * - Total
+     - 296.5
+     - 130
+
+Within the control block the clock inverters took 27.6 fJ, the PCB_N final
+stage 19.8 fJ from VDDP, the SAE_I stages 14.8 fJ, the ISO gate 12.8 fJ,
+the firing NOR 8.7 fJ and the tail delay 6.3 fJ. Nothing else in it
+switches in a read.
+
+The bitline figure is set by the cell current and the wordline pulse
+rather than by the split. The wordline is high for about 150 ps at tt, and
+in that time the three unselected columns fall to 0.43 V and the selected
+one to 0.84 V, while the latch nodes part by only 30 mV. The latch nodes
+follow the sense lines through the isolation PMOS into about 20 fF each
+and lag them by about 100 ps. A smaller latch node, from narrower latch
+PMOS and a trim unit with less capacitance, therefore cuts the bitline,
+latch and tail terms together. The control block is not resized yet,
+because the read time at ss_cold (1.408 ns) leaves no margin until the
+latch is faster.
+
+1.16 Logic rail and clear
+-------------------------
+
+The calibration logic now runs on VVDDL, which a second sg13_hv header
+(160/0.6 um) gates from VDDL, with its own sg13_hv clamp and 3.2 pF of
+thick-oxide gate decoupling. A detector on VDDL (an sg13_hv inverter whose
+PMOS is sized against its NMOS for the trip point) feeds a NOR with PD on
+VVDDL, and two inverters give CLR_N, so that CLR_N is low while PD is high
+or while VVDDL is low. The logic is cleared by CLR_N and RST_N, and takes no
+PD of its own. In the benches, a stand-in of the logic's clock load sits on
+VVDDL: kit buffers behind the kit clock gate sg13g2_lgcp_1 charge two MIM
+capacitors at the two clock edges with 0.68 pC a cycle, the figure that
+23 sg13g2_dfrbp_1 take in the kit's typical Liberty (25.1 to 35.3 fJ each,
+the upper figure used), and CAL_DONE stops them. Scratch header decks with
+nominal devices and the stand-in at 500 MHz gave the figures below.
+
+.. list-table:: Gated rails and CLR_N (scratch header decks, nominal devices)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quantity
+     - ss_cold
+     - tt
+     - ff_hot
+   * - VVDD within 2 % after PD falls (budget 12 ns)
+     - 6.9 ns
+     - 4.1 ns
+     - 2.3 ns
+   * - VVDDL within 2 % after PD falls
+     - 9.7 ns
+     - 5.3 ns
+     - 4.1 ns
+   * - CLR_N rises after PD falls
+     - 8.0 ns
+     - 4.0 ns
+     - 2.8 ns
+   * - VVDDL when CLR_N rises
+     - 0.95 V
+     - 1.02 V
+     - 1.07 V
+   * - PD rise to CLR_N fall in a 1 ns PD pulse
+     - 0.70 ns
+     - 0.44 ns
+     - 0.35 ns
+   * - Largest VVDDL dip at one clock edge (budget 50 mV at ss_cold)
+     - 36.6 mV
+     - 54.9 mV
+     - 71.9 mV
+   * - Detector trip point, share of VDDL (plan: two thirds)
+     - 53 %
+     - 53 %
+     - 57 %
+
+Two figures miss the plan. CLR_N rises 8.0 ns after PD falls at ss_cold,
+four cycles at 500 MHz, so the wake at 500 MHz and ss_cold takes the
+detector delay and 27 cycles, about 31, against the 30 of the plan; the hv
+devices of the NOR are slow at 0.95 V and the header's gate stage takes
+1.9 ns. The detector trips at about 0.58 V at ss_cold whatever its sizes,
+because the threshold of the sg13_hv NMOS pins it, although CLR_N still
+rises only once VVDDL is at 0.95 V or more. The system bench issues its
+first read 29 cycles after PD falls, so that the logic has finished at
+every corner and clock, and wake_cycles prints the cycle count to the end
+of that read when it returns the written data. The figure is therefore an
+upper bound that the bench's fixed schedule sets.
+
+In power-down at ff_hot the header draws 5.75 nA from VDDP and 2.95 nA from
+VDDL, and periphery_na is 8.70 nA with both (signoff sim powerdown at
+ff_hot, on the commit that brings the logic rail). The DOUT load stays on
+VDDL outside the IP, and would add about 11 nA there if it shared the
+header's supply, so the benches feed it apart.
+
 2 Benches
 =========
 
@@ -429,3 +641,34 @@ point in the precharge that the first cycle applies anyway. The read time
 at ss_cold is 1.408 ns as before, and the other corners gave the same read
 times and splits (signoff sim read and energy, every corner, once CLK
 started high, and the CI run of commit 7acebfa).
+
+2.8 Write path and SAE timing of the system bench
+-------------------------------------------------
+
+The system stimulus changed WE and DIN only on write and read cycles, so
+both stayed high from the last write through power-down and all fifteen
+firings, and the latch fired on sense lines with the write path on. Idle
+cycles now return WE and DIN to 0, and ctrl holds its internal write
+enable low while CAL is high, so the calibration runs the dummy read of the
+plan whatever the pins do.
+
+SAE rose 110 ps after the CLK fall at every corner and clock, which gave
+8 to 11 mV at the latch. The bench now times SAE itself. A third case,
+which reads a 1 and a 0 with the logic held in reset, runs first: a late
+pass finds when each split reaches 30 mV, and a second pass, fired there
+less the delay from SAE to ISO, corrects the delay once more by the rate at
+which the split grew. Both cases then fire every read at that delay after
+the CLK fall, and the analysis prints the split of each read as SAE_I
+reaches a fifth of VDD. The timing passes run at reltol 1e-4, because at
+the 1e-3 of the two cases the split came out 30.2 mV where 1e-4 gave
+28.9 mV for the same delay (tt, scratch copies of the bench). At tt SAE
+now fires 145 ps after the CLK fall, and the reads of both cases parted
+the latch by 30.1 mV or more, with no errors and a wake of 26 cycles
+(signoff sim system at tt on commit ee13098).
+
+With the write enable gate in ctrl, the long-sleep case stopped with a
+time step too small, at 6.5 ns at reltol 1e-3 and at 55 ns at 1e-4, where
+the control block without the gate ran through at 1e-3 (scratch copies of
+the bench at tt). A maximum step of 50 ps in place of 100 ps runs it through, at about
+28 s more CPU in the written case. The bench took 288 s at tt, of which
+32 s are the timing passes, against its 300 s.

@@ -32,7 +32,7 @@ or modelled yet.
        firing current, long-channel trim switches that set the unit current,
        and a step budget of 2.2 to 3.5 mV at every corner. A fifth trim bit
        is rejected, because the sign and four binary devices are fixed.
-     - offset bench (pre_offset_mv, trim_step_mv), row residual_offset
+     - offset bench (pre_offset_mv, lsb_mv, full_scale_mv), row residual_offset
    * - DR2
      - With SAE at the pin when the bitlines differ by 30 mV, the latch can
        see 150 to 300 mV at tt, or only 3 to 7 mV at ss_cold and fs_hot.
@@ -171,7 +171,7 @@ table gives each finding as it stands now.
      - With the tail precharged (C2) and latch PMOS of 6.0 um, scratch
        core decks give 3.25 mV a unit at ss_cold and 5.3 mV at ff_hot,
        1.6:1, and 49 mV of full scale at ss_cold.
-     - offset bench, trim_step_mv; R5 for the comparison with sigma
+     - offset bench, lsb_mv and full_scale_mv; R5 for the comparison with sigma
    * - C2
      - The tail floated in precharge, so a code of 8 at tt flipped at
        23.4 mV after 2 ns of precharge and 38.5 mV after a long idle.
@@ -239,39 +239,44 @@ it stands in this design.
      - The logic stays on VDDL in power-down, and one transistor-level
        flip-flop leaks 42 nA at ff_hot, so the logic alone is far over the
        20 nA row and unseen by periphery_na.
-     - still open
-     - The revised plan puts the logic on a gated rail of its own with a
-       CLR_N detector. Not built yet.
-     - signoff/pending
+     - fixed
+     - The logic runs on VVDDL behind a second sg13_hv header with its own
+       clamp, cleared by CLR_N, and the power-down bench adds the header's
+       VDDL current (design notes 1.16).
+     - powerdown bench
    * - FC3
      - The trim unit's capacitive part sets its step, so the latch pFETs
        were widened to hold it. That costs the residual at ff_hot, the read
        energy, the read time at ss_cold and reads at 500 MHz.
      - still open
-     - A comparison of unit topologies against step, memory and tail-load
-       budgets comes before a new unit. Not done yet.
-     - signoff/pending
+     - Two unit topologies were compared with the present one in core
+       decks at ss_cold, tt and ff_hot (design notes 1.14). Neither meets
+       the step and memory budgets yet; the parked-source unit is closest
+       and is being measured again before it replaces the present unit.
+     - design notes 1.14; signoff/pending
    * - FC4
      - trim_step_mv is the shift from code 0 to 8 over 8, while the trim
        compresses, so the step at code 1 is up to 1.19 times larger.
-     - still open
-     - The offset bench is to print lsb_mv at code 1 and full_scale_mv at
-       code 15. Not done yet.
-     - signoff/pending
+     - fixed
+     - The offset bench prints lsb_mv, the flip shift at code 1 on the side
+       that the calibration chose, and full_scale_mv, the shift at code 15
+       over 15.
+     - offset bench; tests/test_offset.py (a compressing latch model)
    * - FC5
      - The system stimulus leaves WE and DIN high from the last write
        through the calibration, so the latch fires with the write path on.
-     - still open
-     - Idle cycles return WE and DIN to 0, and ctrl ignores WE while CAL
-       is high. Not done yet.
-     - signoff/pending
+     - fixed
+     - Idle cycles return WE and DIN to 0, and ctrl holds its write enable
+       low while CAL is high (design notes 2.8).
+     - system bench, written case
    * - FC6
      - The system bench fires SAE at a fixed edge, 10.2 mV at the latch at
        tt and 8.2 mV at ff_hot, not at the 30 mV split.
-     - still open
-     - The system bench is to time SAE for the 30 mV split as the read
-       bench does. Not done yet.
-     - signoff/pending
+     - fixed
+     - A timing case in the system bench finds the SAE delay for the
+       30 mV split at each corner and clock, and the bench prints the split
+       of every read (design notes 2.8).
+     - system bench; tests/test_system.py
    * - FC7
      - An offset sample took 101 to 124 s of CPU, a readcal sample 107 to
        137 s and a system run 236 to 350 s, and the whole CI 64.7 minutes.
@@ -286,17 +291,20 @@ it stands in this design.
    * - RP1
      - With the logic on the column's rail, 23 flip-flops take 0.6 to
        0.8 pJ a read cycle, and d_cosim hides it.
-     - still open
-     - The logic gets its own rail VVDDL and stops its clock once CAL_DONE
-       is set. Not built yet.
-     - signoff/pending
+     - partly fixed
+     - The logic has its own rail VVDDL. The benches load it with a
+       stand-in behind the kit clock gate, stopped by CAL_DONE, and the
+       energy bench prints the logic rail's energy a read. The RTL does
+       not instantiate the clock gate yet.
+     - energy bench (logic_energy_fj); signoff/pending
    * - RP2
      - A 1 kOhm header stalls near 0.5 V at ss_cold under the logic's
        clock current at 500 MHz.
-     - still open
-     - The logic leaves VVDD, and a transistor-level stand-in loads VVDDL.
-       Not built yet.
-     - signoff/pending
+     - fixed
+     - The logic's clock load is on VVDDL, a stand-in of it loads the
+       header in the system bench, and the largest dip at one clock edge at
+       500 MHz and ss_cold is 36.6 mV (design notes 1.16).
+     - system bench; scratch header decks
    * - RP3
      - A residual budget of 3.5 mV with steps up to 3.0 mV and 1.5 mV
        between columns cannot be met, and 15 steps of 1.8 mV cover only
@@ -309,14 +317,17 @@ it stands in this design.
    * - RP4
      - CLR_N rises in cycle 1 at ss_cold, so CAL_DONE comes at cycle 27 of
        the revised wake, not 24.
-     - still open
-     - The wake table is to count from CLR_N. Waits for the CLR_N
-       detector.
-     - signoff/pending
+     - fixed in the bench
+     - The logic counts from CLR_N, and the system bench issues the first
+       read 29 cycles after PD falls. CLR_N takes 8.0 ns at ss_cold, so the
+       plan's 30 cycles at 500 MHz are missed by about one (design notes
+       1.16).
+     - system bench (clear_ns, wake_cycles); signoff/pending
    * - RP5
      - A PD pulse of about 1 ns dips VVDD without clearing the logic, and
        the next read skips the wait.
-     - still open
-     - CLR_N is to be held low whenever PD is high. Waits for the CLR_N
-       detector.
-     - signoff/pending
+     - fixed in the circuit
+     - CLR_N is the NOR of PD and the rail detector, and a 1 ns PD pulse
+       pulls it low within 0.70 ns at ss_cold. The logic bench with a
+       one-cycle PD pulse is not built yet.
+     - scratch header decks; signoff/pending

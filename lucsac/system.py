@@ -12,7 +12,7 @@ from lucsac.measure import MeasureError, crossing, level_bits, read_table, value
 
 TRIMS = ["trim_t0", "trim_t1", "trim_t2", "trim_t3",
          "trim_c0", "trim_c1", "trim_c2", "trim_c3"]
-COLUMNS = ["dout_l", "cal_done", "vvdd", *TRIMS, "so_t", "so_c", "sae_i"]
+COLUMNS = ["dout_l", "cal_done", "vvdd", *TRIMS, "so_t", "so_c", "sae_i", "clr_n", "vvddl"]
 
 # the split is taken as SAE_I reaches this share of vdd
 FIRE_SHARE = 0.2
@@ -88,6 +88,13 @@ def read_splits(table, schedule, tclk, vdd):
     return splits
 
 
+def clear_release(table, schedule, tclk, vdd):
+    """Delay from the release of PD to CLR_N rising, and VVDDL at that moment."""
+    release = schedule.pd_until * tclk
+    rise = crossing(table["time"], table["clr_n"], vdd / 2, "rise", after=release)
+    return rise - release, value_at(table["time"], table["vvddl"], rise)
+
+
 def read_delay(path):
     """SAE delay after the CLK fall that the timing passes chose."""
     try:
@@ -117,25 +124,28 @@ def main():
     try:
         tclk, vdd = read_parameters(run / "system_params.txt")
         delay = read_delay(run / "system_timing.txt")
-        results, splits = [], []
+        results, splits, clears = [], [], []
         for schedule in (sequence.written(), sequence.long_sleep()):
             table = read_table(run / f"system_{schedule.name}.txt", COLUMNS)
             results.append(analyse(table, schedule, tclk, vdd))
             splits += read_splits(table, schedule, tclk, vdd)
+            clears.append(clear_release(table, schedule, tclk, vdd))
         cpu = analysis_seconds(run / "run.log")
     except MeasureError as error:
         print(f"system: {error}", file=sys.stderr)
         return 1
 
-    for schedule, (errors, wake, code, rail) in zip(("written", "sleep"), results):
+    for schedule, (errors, wake, code, rail), (clear, logic_rail) in zip(("written", "sleep"), results, clears):
         print(f"case {schedule}: {errors} errors, wake {wake} cycles, code {code}, "
-              f"VVDD {round(rail * 1e3)} mV at release")
+              f"VVDD {round(rail * 1e3)} mV at release, CLR_N {clear * 1e9:.2f} ns after it "
+              f"with VVDDL at {logic_rail:.3f} V")
     print(f"SAE {delay * 1e12:.0f} ps after the CLK fall, read splits "
           f"{min(splits) * 1e3:.1f} to {max(splits) * 1e3:.1f} mV")
     print(f"errors = {sum(result[0] for result in results)}")
     print(f"wake_cycles = {max(result[1] for result in results)}")
     print(f"code = {results[0][2]}")
     print(f"split_mv = {min(splits) * 1e3:.2f}")
+    print(f"clear_ns = {max(clear for clear, _ in clears) * 1e9:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -9,7 +9,7 @@ module lucsac_cal #(
 ) (
     input  logic       CLK,
     input  logic       RST_N,
-    input  logic       PD,
+    input  logic       CLR_N,
     input  logic       DOUT,
     output logic       CAL,
     output logic       CAL_DONE,
@@ -36,9 +36,10 @@ module lucsac_cal #(
     logic [3:0]           tested;
     logic                 majority;
 
-    // PD clears everything without a clock, so a short power-down or one
-    // with the clock stopped still forces a fresh calibration.
-    assign clear_n = RST_N & ~PD;
+    // CLR_N, low while PD is high or the rail is down, clears everything
+    // without a clock, so a short power-down or one with the clock stopped
+    // still forces a fresh calibration.
+    assign clear_n = RST_N & CLR_N;
 
     assign awake    = awake_q[1];
     assign code     = TRIM_T | TRIM_C;

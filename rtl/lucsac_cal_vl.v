@@ -16,7 +16,7 @@ module lucsac_cal_vl (
     lucsac_cal cal (
         .CLK      (in[3]),
         .RST_N    (in[2]),
-        .PD       (in[1]),
+        .CLR_N    (in[1]),
         .DOUT     (in[0]),
         .CAL      (out[9]),
         .CAL_DONE (out[8]),

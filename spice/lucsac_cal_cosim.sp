@@ -5,8 +5,8 @@
 * The path holds $ROOT, which signoff replaces in every deck that includes
 * this file. A command bench or a hand run writes the path itself.
 
-.subckt lucsac_cal_cosim CLK RST_N PD DOUT CAL CAL_DONE
-+ TRIM_T0 TRIM_T1 TRIM_T2 TRIM_T3 TRIM_C0 TRIM_C1 TRIM_C2 TRIM_C3 VDDL VSS
+.subckt lucsac_cal_cosim CLK RST_N CLR_N DOUT CAL CAL_DONE
++ TRIM_T0 TRIM_T1 TRIM_T2 TRIM_T3 TRIM_C0 TRIM_C1 TRIM_C2 TRIM_C3 VVDDL VSS
 
 * ----------------------------------------------------------------------------
 * Bridge and logic models
@@ -22,19 +22,19 @@
 * Inputs
 * ----------------------------------------------------------------------------
 
-abridge_in [CLK RST_N PD DOUT] [clk_d rst_n_d pd_d dout_d] lucsac_cal_adc
+abridge_in [CLK RST_N CLR_N DOUT] [clk_d rst_n_d clr_n_d dout_d] lucsac_cal_adc
 
 * ----------------------------------------------------------------------------
 * Logic
 * ----------------------------------------------------------------------------
 
 * one input and one output vector, MSB first
-alogic [clk_d rst_n_d pd_d dout_d]
+alogic [clk_d rst_n_d clr_n_d dout_d]
 + [cal_d cal_done_d trim_t3_d trim_t2_d trim_t1_d trim_t0_d
 +  trim_c3_d trim_c2_d trim_c1_d trim_c0_d] lucsac_cal_logic
 
 * ----------------------------------------------------------------------------
-* Outputs at VDDL levels
+* Outputs at the logic levels
 * ----------------------------------------------------------------------------
 
 abridge_out [cal_d cal_done_d trim_t0_d trim_t1_d trim_t2_d trim_t3_d

@@ -6,7 +6,7 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + CLK SAE WE DIN COL0 COL1 PD CAL
 + TRIM_T0 TRIM_T1 TRIM_T2 TRIM_T3 TRIM_C0 TRIM_C1 TRIM_C2 TRIM_C3
-+ DOUT DOUT_L VDDA VDDP VDDL VSS
++ DOUT VDDA VDDP VDDL VVDDL CLR_N VSS
 
 * Mismatch is drawn per device in netlist order, so the core comes first
 * and the control block second, as in the core-alone decks, and both draw
@@ -31,10 +31,10 @@ xctrl CLK SAE WE DIN COL0 COL1 CAL_V PD PCB_N PCS_N
 + WD_T WD_C ISO SAE_I VVDD VDDP VSS lucsac_ctrl
 
 * ----------------------------------------------------------------------------
-* Gated rail
+* Gated rails and logic clear
 * ----------------------------------------------------------------------------
 
-xheader PD VDDP VVDD VSS lucsac_header
+xheader PD VDDP VVDD VDDL VVDDL CLR_N VSS lucsac_header
 
 * ----------------------------------------------------------------------------
 * Array and bitline precharge
@@ -62,8 +62,5 @@ xrtc0  TRIM_C0_V TRIM_C0 VVDD VSS sg13g2_buf_1
 xrtc1  TRIM_C1_V TRIM_C1 VVDD VSS sg13g2_buf_1
 xrtc2  TRIM_C2_V TRIM_C2 VVDD VSS sg13g2_buf_1
 xrtc3  TRIM_C3_V TRIM_C3 VVDD VSS sg13g2_buf_1
-
-* DOUT load, on the logic supply
-xload  DOUT_L DOUT VDDL VSS sg13g2_buf_1
 
 .ends lucsac_column

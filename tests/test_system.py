@@ -10,13 +10,15 @@ from lucsac.measure import MeasureError, read_table
 
 TCLK = 4e-9
 VDD = 1.2
+WAKE = sequence.FIRST_READ + 1
 
 
 # ----------------------------------------------------------------------------
 # Synthetic waveforms
 # ----------------------------------------------------------------------------
 
-def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0, splits=None):
+def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0, splits=None,
+              clear=2e-9):
     """Ideal bench outputs of one case, sampled every tenth of a cycle.
 
     SAE_I rises from 0.6 to 0.7 of each read cycle, so it crosses a fifth of
@@ -55,7 +57,12 @@ def waveforms(schedule, code=5, rail=0.02, wrong_read=None, done_late=0, splits=
         here = cycle == index
         so_c[here] -= split if read.data else -split
         sae_i[here & (phase >= 7)] = VDD
-    return dict(zip(["time"] + system.COLUMNS, [time, dout, done, vvdd] + trims + [so_t, so_c, sae_i]))
+    # CLR_N steps up between grid points, so it crosses half VDD midway
+    release = schedule.pd_until * TCLK
+    clr_n = np.where(time > release + clear, VDD, 0.0)
+    vvddl = np.clip((time - release) / 4e-9, 0.0, 1.0) * VDD
+    return dict(zip(["time"] + system.COLUMNS,
+                    [time, dout, done, vvdd] + trims + [so_t, so_c, sae_i, clr_n, vvddl]))
 
 
 def analyse(schedule, **options):
@@ -88,11 +95,11 @@ def test_reads_follow_the_wake(case):
 # ----------------------------------------------------------------------------
 
 def test_clean_written_case():
-    assert analyse(sequence.written()) == pytest.approx((0, 26, 5, 0.02))
+    assert analyse(sequence.written()) == pytest.approx((0, WAKE, 5, 0.02))
 
 
 def test_clean_sleep_case_with_a_complement_code():
-    assert analyse(sequence.long_sleep(), code=-6) == pytest.approx((0, 26, -6, 0.02))
+    assert analyse(sequence.long_sleep(), code=-6) == pytest.approx((0, WAKE, -6, 0.02))
 
 
 def test_rail_is_taken_before_the_release():
@@ -104,7 +111,7 @@ def test_wrong_last_read_is_an_error():
     schedule = sequence.written()
     last = schedule.read_cycles()[-1][0]
     errors, wake, _, _ = analyse(schedule, wrong_read=last)
-    assert (errors, wake) == (1, 26)
+    assert (errors, wake) == (1, WAKE)
 
 
 def test_wrong_first_read_fails_the_wake():
@@ -147,6 +154,23 @@ def test_read_without_a_firing_fails():
         system.read_splits(table, schedule, TCLK, VDD)
 
 
+def test_clear_release_known_answer():
+    schedule = sequence.long_sleep()
+    table = waveforms(schedule, clear=2e-9)
+    delay, rail = system.clear_release(table, schedule, TCLK, VDD)
+    # the step lies between the grid points at 2.0 and 2.4 ns after release
+    assert delay == pytest.approx(2.2e-9, abs=1e-12)
+    assert rail == pytest.approx(VDD * 2.2 / 4, abs=1e-3)
+
+
+def test_clear_that_never_rises_fails():
+    schedule = sequence.written()
+    table = waveforms(schedule)
+    table["clr_n"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        system.clear_release(table, schedule, TCLK, VDD)
+
+
 def test_delay_file(tmp_path):
     path = tmp_path / "system_timing.txt"
     path.write_text("delay = 3.120000e-10\n")
@@ -187,7 +211,7 @@ def test_table_round_trip(tmp_path):
     schedule = sequence.long_sleep()
     write_table(tmp_path / "system_sleep.txt", waveforms(schedule, code=3))
     table = read_table(tmp_path / "system_sleep.txt", system.COLUMNS)
-    assert system.analyse(table, schedule, TCLK, VDD) == pytest.approx((0, 26, 3, 0.02))
+    assert system.analyse(table, schedule, TCLK, VDD) == pytest.approx((0, WAKE, 3, 0.02))
 
 
 def test_garbled_table_fails(tmp_path):

@@ -48,7 +48,7 @@ module cal_wake_tb;
     lucsac_cal dut (
         .CLK      (CLK),
         .RST_N    (RST_N),
-        .PD       (PD),
+        .CLR_N    (~PD),
         .DOUT     (DOUT),
         .CAL      (CAL),
         .CAL_DONE (CAL_DONE),

@@ -27,12 +27,13 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
        +----^----------------------------^---------------+
             | RSEL_N WSEL WD PCS_N ISO SAE_I | TRIM_T<3:0> TRIM_C<3:0>
        +----+---------+  CAL     +--------+--------------------+
- CLK ->| lucsac_ctrl  |<---------| lucsac_cal  SystemVerilog  |<- CLK RST_N PD
- SAE ->| VVDD, final  |          | d_cosim in the benches     |<- DOUT
- WE  ->| stages of    |          +-----------------------------+-> CAL_DONE
- DIN ->| PCB_N RSEL_N |
- COL ->| on VDDP      |   lucsac_header: sg13_hv header VDDP to VVDD,
-       +--------------+   sg13_hv clamp VVDD to VSS, both from PD
+ CLK ->| lucsac_ctrl  |<---------| lucsac_cal  SystemVerilog  |<- CLK RST_N
+ SAE ->| VVDD, final  |          | on VVDDL, d_cosim in the   |<- DOUT CLR_N
+ WE  ->| stages of    |          | benches                    |-> CAL_DONE
+ DIN ->| PCB_N RSEL_N |          +-----------------------------+
+ COL ->| on VDDP      |   lucsac_header: sg13_hv headers VDDP to VVDD and
+       +--------------+   VDDL to VVDDL, sg13_hv clamps, both from PD,
+                          CLR_N low while PD is high or VVDDL is down
 ```
 
 ## 2 Results
@@ -82,9 +83,12 @@ the plan and of the changes made to it.
 
 ## 3 Ports
 
-The column has three supplies, all at the supply of the corner. VDDA feeds
-the cells, VDDP the header and the n-wells of every PMOS on a bitline, and
-the gated rail VVDD everything else.
+The column has three supplies of its own and takes the digital supply
+VDDL for its logic, all at the supply of the corner. VDDA feeds the cells,
+VDDP the VVDD header and the n-wells of every PMOS on a bitline, and the
+gated rail VVDD the rest of the analog blocks. The logic runs on VVDDL,
+which a second header gates from VDDL, so that nothing of it leaks in
+power-down.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
@@ -93,10 +97,10 @@ the gated rail VVDD everything else.
 | SAE | in | VVDD | Sense enable for reads |
 | WE, DIN | in | VVDD | Write enable and data |
 | COL<1:0> | in | VVDD | Column address, static through a cycle |
-| PD | in | VDDP | Power-down: header off, VVDD and DOUT clamped low |
-| RST_N | in | VDDL | Logic reset |
+| PD | in | VDDP | Power-down: headers off, VVDD, VVDDL and DOUT clamped low, logic cleared |
+| RST_N | in | VVDDL | Logic reset, combined with CLR_N |
 | DOUT | out | VVDD | Set-reset latch output |
-| CAL_DONE | out | VDDL | Calibration finished; reads are valid from the next cycle |
+| CAL_DONE | out | VVDDL | Calibration finished; reads are valid from the next cycle; low in power-down |
 
 ## 4 Operation
 
@@ -111,8 +115,9 @@ firing starts from the same state however long the column has idled. A
 write turns the read legs off and pulls the bitline that stores 0 through
 the NMOS write leg.
 
-The wake sequence follows PD falling. The first rising CLK edge after the
-release is cycle 0.
+The wake sequence follows CLR_N rising, which the header's detector holds
+low until PD has fallen and VVDDL is up, 2.8 to 8.0 ns after PD falls
+(design notes 1.16). The first rising CLK edge after CLR_N rises is cycle 0.
 
 | Cycle | Event |
 |---|---|
@@ -121,6 +126,9 @@ release is cycle 0.
 | 9 to 23 | 15 firings: sign, then bits 3 to 0, a majority of three each |
 | 24 | CAL falls, CAL_DONE rises |
 | 25 | First read |
+
+The system bench issues its first read 29 cycles after PD falls, which
+covers the detector's delay at every corner and clock.
 
 The column holds no feedback amplifier and no self-biased block, so no
 stability or start-up check applies to it. Its only loop is the latch,
@@ -135,8 +143,8 @@ configurations shared the 8 cores, and the whole CI took 66 minutes (3952 s).
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, two wakes | errors, wake_cycles, code | 163 to 258 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, trim_step_mv | 52 to 95 s a seed |
+| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv | 163 to 258 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 52 to 95 s a seed |
 | readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 93 to 149 s a seed |
 | read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 84 to 118 s |
 | powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 10 s |
