@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lucsac.toml
 CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml
 
-.PHONY: all netlists rtl run test pytest signoff clean
+.PHONY: all netlists rtl run test pytest signoff crossings clean
 .DELETE_ON_ERROR:
 
 GENERATED := spice/lucsac_array.sp benches/system_stimulus.sp \
@@ -98,6 +98,24 @@ signoff: all
 	exit $$status
 
 test: all pytest signoff
+
+# Supply and temperature crossings that the five corners leave out, each
+# block's shortest bench once: slow at high supply and cold, fast at low
+# supply and hot, slow at low supply and hot, fast at high supply and cold.
+# The process corner brings its own resistor and capacitor corner. Too long
+# for CI; doc/design_notes.rst keeps the results.
+CROSSINGS := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ss_cold:vdd=1.08,temp=105 ff_hot:vdd=1.32,temp=-20
+
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; setting=$${crossing#*:}; \
+	    name=$$corner-$$(echo $$setting | tr ',=' '_-'); \
+	    echo "== $$name"; \
+	    at=""; for value in $$(echo $$setting | tr ',' ' '); do at="$$at --at $$value"; done; \
+	    signoff sim $(CONFIG) read powerdown offset --corner $$corner $$at --samples 2 -j 2 \
+	        --out build/crossings/$$name 2>&1 | tee build/crossings/$$name.log | grep -v '^ '; \
+	done
 
 clean:
 	rm -rf build

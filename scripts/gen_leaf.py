@@ -105,7 +105,7 @@ class Sheet:
 COLUMNS = 4
 TRIM_UNITS = (1, 2, 4, 8)
 UNIT_W = 0.15
-UNIT_L = 1.0
+UNIT_L = 0.6
 
 
 def core():
@@ -147,49 +147,53 @@ def core():
 
     # The tail would float in precharge and recharge through the pair for as
     # long as the latch idles, which moved the trim step by half. It is now
-    # precharged, and the latch nodes equalized, once SAE_I is low.
+    # precharged, and the latch nodes equalized and reset, once SAE_I is low.
+    # At 500 MHz that leaves about 0.4 ns, so the tail and reset PMOS are
+    # sized to restore the losing node and the trim units' source nodes in it.
     s.section("latch precharge, after the tail is off")
     s.nor2("LP", "PCS_N", "SAE_I", "LP", "VVDD", wn=0.15, wp=0.3)
     s.inv("LPN", "LP", "LP_N", "VVDD", wn=0.15, wp=0.3)
     s.mos("MSE", "pmos", "SO_T", "LP_N", "SO_C", "VVDD", 0.3, 0.13,
           note="levels the nodes that the tail recharge left apart")
-    s.mos("MSP", "pmos", "TAIL", "LP_N", "VVDD", "VVDD", 0.3, 0.13,
-          note="tail at VVDD before every firing")
+    s.mos("MRST", "pmos", "SO_T", "LP_N", "VVDD", "VVDD", 1.0, 0.13,
+          note="restores the losing node within 1 ns of precharge")
+    s.mos("MRSC", "pmos", "SO_C", "LP_N", "VVDD", "VVDD", 1.0, 0.13)
+    s.mos("MSP", "pmos", "TAIL", "LP_N", "VVDD", "VVDD", 1.0, 0.13,
+          note="tail and the on units' source nodes at VVDD before every firing")
 
     s.section("latch, input pair as two instances a side")
     for half in "AB":
         s.mos(f"MS1{half}", "nmos", "SO_T", "SO_C", "TAIL", "VSS", 1.5, 0.26,
               note="L 0.26 and 3 um in all for 8 mV sigma" if half == "A" else None)
         s.mos(f"MS2{half}", "nmos", "SO_C", "SO_T", "TAIL", "VSS", 1.5, 0.26)
-    s.mos("MS3", "pmos", "SO_T", "SO_C", "VVDD", "VVDD", 6.0, 0.13,
-          note="its load on the nodes holds the trim step to 5.4 mV at ff_hot")
-    s.mos("MS4", "pmos", "SO_C", "SO_T", "VVDD", "VVDD", 6.0, 0.13)
+    s.mos("MS3", "pmos", "SO_T", "SO_C", "VVDD", "VVDD", 2.0, 0.13,
+          note="sized for the read time at ss_cold; the trim no longer needs its load")
+    s.mos("MS4", "pmos", "SO_C", "SO_T", "VVDD", "VVDD", 2.0, 0.13)
     s.mos("MS7", "nmos", "TAIL", "SAE_I", "VSS", "VSS", 1.25, 0.13,
           note="limits the firing current, so the trim step holds over corners")
 
-    # A unit is a short nFET beside the input nFET of its side, gate switched
-    # to the other latch node, over a long always-on nFET to the tail. The
-    # long device sets the unit current, and the short one keeps the gate
-    # area that the other node sees small, because the tail edge couples
-    # through it against the trim. Every unit has its own gate switch, so
-    # each brings the same load and the steps stay binary.
+    # A unit is an nFET with the gate and drain of the input nFET of its side.
+    # When its bit is on, a PMOS switch joins its source node to the tail;
+    # when off, a PMOS parks that node on the unit's own drain, so the unit
+    # carries nothing and no node floats. The step comes mostly from the
+    # source node's capacitance, which moves from the latch node to the tail
+    # as the bit turns on, and the unit's gate on the other node acts against
+    # it as the tail falls. L 0.6 um balances the two over the corners.
     for side, same, other in (("T", "SO_T", "SO_C"), ("C", "SO_C", "SO_T")):
         s.section(f"trim, {side} side, one instance a unit")
         for bit, units in enumerate(TRIM_UNITS):
             enable = f"TRIM_{side}{bit}"
             s.inv(f"TN{side}{bit}", enable, f"TN{side}{bit}", "VVDD", wn=0.15, wp=0.3)
+            s.inv(f"TB{side}{bit}", f"TN{side}{bit}", f"TB{side}{bit}", "VVDD", wn=0.15, wp=0.3)
             for unit in range(units):
-                gate = f"TG{side}{bit}_{unit}"
                 mid = f"TM{side}{bit}_{unit}"
                 first = bit == 0 and unit == 0
-                s.mos(f"MTP{side}{bit}_{unit}", "pmos", gate, f"TN{side}{bit}", other, "VVDD",
-                      0.15, 0.13, note="passes the other latch node while the bit is on" if first else None)
-                s.mos(f"MTN{side}{bit}_{unit}", "nmos", gate, f"TN{side}{bit}", "VSS", "VSS",
-                      0.15, 0.13, note="holds the unit off" if first else None)
-                s.mos(f"MU{side}{bit}_{unit}", "nmos", same, gate, mid, "VSS", 0.15, 0.13,
-                      note="small gate, little tail coupling" if first else None)
-                s.mos(f"MR{side}{bit}_{unit}", "nmos", mid, "VVDD", "TAIL", "VSS", UNIT_W, UNIT_L,
-                      note="L near the least step, 0.5 to 1.0 um" if first else None)
+                s.mos(f"MTS{side}{bit}_{unit}", "pmos", mid, f"TN{side}{bit}", "TAIL", "VVDD",
+                      0.15, 0.13, note="passes the precharged tail level, which an nFET would not" if first else None)
+                s.mos(f"MTK{side}{bit}_{unit}", "pmos", mid, f"TB{side}{bit}", same, "VVDD",
+                      0.15, 0.13, note="parks the source node on the drain while the bit is off" if first else None)
+                s.mos(f"MU{side}{bit}_{unit}", "nmos", same, other, mid, "VSS", UNIT_W, UNIT_L,
+                      note="L balances the source-node and gate terms over the corners" if first else None)
 
     # A set-reset latch on the latch nodes loads them by its stored state
     # and gave 10 mV of hysteresis, so each node drives an equal inverter.
