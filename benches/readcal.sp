@@ -103,7 +103,7 @@ xdpc3 pc3_src trim_c3 vbench 0 bench_drive
 .save v(wl0) v(wl1) v(dout) v(xcol.xcore.so_t) v(xcol.xcore.so_c) v(xcol.iso) v(xcol.sae_i)
 
 * ----------------------------------------------------------------------------
-* Reads at the 30 mV split, then full scale on the wrong side
+* Reads at the 30 mV split, then full scale on the wrong side at 10 mV
 * ----------------------------------------------------------------------------
 
 .control
@@ -204,9 +204,18 @@ if split_zero < split_one
 end
 set split_mv = $&split_mv
 
-* full scale on the side that the calibration did not pick, same timing
-alterparam tsae1 = $past_one
-alterparam tsae2 = $past_zero
+* Full scale on the side that the calibration did not pick, fired earlier by
+* the time that the split takes to grow by 40 mV at the rate of the passes,
+* which leaves about 10 mV. Full scale at the latch nodes is only 60 to 70 %
+* of its figure at the bitline ports, because the split reaches the nodes
+* through the isolation gates in about 0.3 ns, and at ss_cold that can be
+* less than the 30 mV of a read, so a 30 mV read would not always show it.
+let value = $past_one - 0.04/$rate_one
+set wrong_one = $&value
+let value = $past_zero - 0.04/$rate_zero
+set wrong_zero = $&value
+alterparam tsae1 = $wrong_one
+alterparam tsae2 = $wrong_zero
 alterparam pin_t0 = $&wrong_t
 alterparam pin_t1 = $&wrong_t
 alterparam pin_t2 = $&wrong_t
@@ -218,11 +227,21 @@ alterparam pin_c3 = $&wrong_c
 reset
 tran 2p $stop 0 20p
 rusage time
+let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
+meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
+meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
+meas tran wrong_split_one find split at=$&fire_one
+meas tran wrong_split_zero find split at=$&fire_zero
 meas tran level_one find v(dout) at=$end1
 meas tran level_zero find v(dout) at=$end2
 let wrong = (level_one lt $high) + (level_zero gt $low)
+let wrong_split = abs(wrong_split_one)
+if abs(wrong_split_zero) > wrong_split
+  let wrong_split = abs(wrong_split_zero)
+end
+let wrong_split_mv = 1e3*wrong_split
 
-echo "readcal result: errors $errors split_mv $split_mv wrong_side_errors $&wrong"
+echo "readcal result: errors $errors split_mv $split_mv wrong_side_errors $&wrong wrong_split_mv $&wrong_split_mv"
 .endc
 
 .end

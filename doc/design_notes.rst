@@ -372,14 +372,73 @@ ff_hot at every length from 1.0 to 1.3 um. A gate on a divided VVDD keeps
 the sign, but a divider stiff enough to hold against the units' gate charge
 draws about 46 fJ a cycle and still left 3.6 to 4.4 mV of memory.
 
-The two studies disagree on memory. The parked-source decks started each
+The two studies disagreed on memory. The parked-source decks started each
 transient from zero with uic and found a latch node still at 0.31 V at the
 end of a 1 ns precharge at ss_cold, while the static-gate decks started
-from the operating point with two firings of 150 mV after every code
-change, and found 0.14 mV of memory in the core with no trim at all. The
-parked-source unit is therefore being measured again with the second
-method, with a stronger reset of the latch nodes, before a unit is chosen.
-The present unit stays in the design until then.
+from the operating point and found 0.14 mV of memory, but in the core with
+no trim at all. A third study measured the parked-source unit with the
+second method and got the same tens of millivolts, so the memory is real.
+SAE_I falls about 0.55 ns after CLK rises and LP_N about 0.7 ns after it,
+which leaves the equalizer and the tail precharge about 0.4 ns, and an
+nFET switch passes the tail only up to VDD less a threshold, so an on
+unit's source node rests below the tail. A PMOS switch, PMOS of 1.0 um that
+reset each latch node to VVDD on LP_N, and a tail precharge of 1.0 um fixed
+it.
+
+.. list-table:: Parked-source unit with PMOS switch and reset (scratch core decks)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Step at code 1, mV
+     - 2.73
+     - 3.79
+     - 3.42
+   * - Step over code 15, mV (largest over smallest 1.57)
+     - 3.16
+     - 4.30
+     - 4.04
+   * - Full scale, mV
+     - 47.3
+     - 64.5
+     - 60.6
+   * - Memory at code +8, 1 ns against 10 ns of precharge, mV
+     - 1.17
+     - not run
+     - 0.10
+   * - Trim load on the tail at code 0 and 15, fF
+     - not run
+     - 4.35 and 12.5
+     - not run
+   * - SAE_I to DOUT at a 30 mV split, rising and falling, ns
+     - 0.594 and 0.710
+     - not run
+     - not run
+   * - Core energy a cycle at code 0, fJ
+     - not run
+     - 117 to 123
+     - not run
+
+This unit is the design. Against the budgets, the corner ratio, full scale
+and memory at ff_hot are met. The step at tt and ff_hot is about a quarter
+too large, because it follows the capacitance of the source node, which is
+already at minimum size, and every change that shrank it at tt shrank it
+more at ff_hot and broke the ratio. The trim load at code 15 is over its
+10 fF, and the memory at ss_cold with a 1 ns precharge is over its 0.3 mV.
+An equalizer of 1.0 um in place of 0.3 um brings that memory to 0.19 mV,
+but makes the step about a tenth larger again (4.15 mV at code 1 at tt),
+which the residual offset at ff_hot can spare less than the 500 MHz
+stretch needs the memory, so it was not taken.
+
+With the unit in the design, the offset bench gave a worst residual of
+4.46 mV over seeds 1 to 4 at the five corners, with steps of 2.61 to
+4.04 mV at code 1 and 3.07 to 4.43 mV over code 15 (signoff sim offset,
+--samples 4, on commit e7c5365). The read time at ss_cold fell from 1.408
+to 1.288 ns and the read energy at tt from 296 to 263 fJ (signoff sim read
+and energy on the same commit).
 
 1.15 Read energy by block
 -------------------------
@@ -416,6 +475,14 @@ Within the control block the clock inverters took 27.6 fJ, the PCB_N final
 stage 19.8 fJ from VDDP, the SAE_I stages 14.8 fJ, the ISO gate 12.8 fJ,
 the firing NOR 8.7 fJ and the tail delay 6.3 fJ. Nothing else in it
 switches in a read.
+
+With the trim unit of 1.14 and latch PMOS of 2.0 um the same deck gave
+262.6 fJ: 61.3 fJ for the bitlines and sense lines, 95.8 fJ for the latch
+with its trim, reset and tail precharge, 89.9 fJ for the control block and
+15.9 fJ for the set-reset latch, so the bitline term fell by 27 fJ and the
+latch term by only 6 fJ, because the reset PMOS and the wider tail
+precharge that the 1 ns precharge needs take back what the narrower latch
+PMOS saved.
 
 The bitline figure is set by the cell current and the wordline pulse
 rather than by the split. The wordline is high for about 150 ps at tt, and
@@ -672,3 +739,25 @@ the control block without the gate ran through at 1e-3 (scratch copies of
 the bench at tt). A maximum step of 50 ps in place of 100 ps runs it through, at about
 28 s more CPU in the written case. The bench took 288 s at tt, of which
 32 s are the timing passes, against its 300 s.
+
+2.9 Wrong-side reads of the calibrated-read bench
+-------------------------------------------------
+
+With the trim unit of 1.14, seed 2 at ss_cold and at sf_cold read both
+values correctly with full scale on the wrong side, and the bench stopped
+because it could not see an offset (signoff sim readcal, --samples 2, on
+commit e7c5365). Full scale is 47 mV at ss_cold at the bitline ports, where
+the offset bench applies its split as a steady level, but the split of a
+read reaches the latch nodes through the isolation gates in about 0.3 ns,
+and only 60 to 70 % of a port split arrives in that time at ss_cold. Full
+scale at the latch nodes is therefore about 30 mV there, the same as the
+split of a read, which the trim must not be sized to overturn: the
+specification asks its range to cover four sigma of the pre-trim offset,
+24 to 26 mV at the ports. The wrong-side reads now fire earlier than the
+timed reads by the time that the split takes to grow by 40 mV at the rate
+that the timing passes measured, and the bench prints the larger of their
+two splits as wrong_split_mv. A shift of 20 mV left 21 to 24 mV, because
+the frozen split grows more slowly than the free-running one, and 40 mV left
+8.7 to 14.0 mV, with an error in each seed (seeds 1 and 2 at ss_cold and
+sf_cold, signoff sim readcal). The calibrated reads are still judged at
+30 mV.

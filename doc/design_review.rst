@@ -248,12 +248,15 @@ it stands in this design.
      - The trim unit's capacitive part sets its step, so the latch pFETs
        were widened to hold it. That costs the residual at ff_hot, the read
        energy, the read time at ss_cold and reads at 500 MHz.
-     - still open
-     - Two unit topologies were compared with the present one in core
-       decks at ss_cold, tt and ff_hot (design notes 1.14). Neither meets
-       the step and memory budgets yet; the parked-source unit is closest
-       and is being measured again before it replaces the present unit.
-     - design notes 1.14; signoff/pending
+     - partly fixed
+     - Three studies compared unit topologies in core decks at ss_cold, tt
+       and ff_hot (design notes 1.14). The design now has a parked-source
+       unit with a PMOS switch, latch PMOS of 2.0 um, latch-node reset PMOS
+       and a 1.0 um tail precharge. The ratio over corners, full scale and
+       memory at ff_hot meet their budgets; the step at tt and ff_hot, the
+       trim load at code 15 and the memory at ss_cold do not.
+     - offset bench (lsb_mv, full_scale_mv); design notes 1.14;
+       signoff/pending
    * - FC4
      - trim_step_mv is the shift from code 0 to 8 over 8, while the trim
        compresses, so the step at code 1 is up to 1.19 times larger.

@@ -21,8 +21,8 @@ TRAN   = re.compile(r"^(\s*tran \S+ \S+ \S+ \S+)\s*$", re.M)
 SKIP   = re.compile(r"^\.param skip=1\n", re.M)
 END    = re.compile(r"^\.endc\s*\n", re.M)
 NO_OPERATING_POINT = "Transient op failed"
-RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)\s*$",
-                    re.M)
+RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)"
+                    r" wrong_split_mv (\S+)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -64,18 +64,19 @@ def column_deck(template, code, header, netlist, probes=()):
 
 
 def parse(log):
-    """Errors, split in mV and wrong-side errors from the deck's result line."""
+    """Errors, split in mV, wrong-side errors and the larger wrong-side split
+    in mV from the deck's result line."""
     found = RESULT.findall(log)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} result lines from the read deck, expected 1")
     try:
-        errors, split, wrong = (float(value) for value in found[0])
+        errors, split, wrong, wrong_split = (float(value) for value in found[0])
     except ValueError:
         raise MeasureError(f"garbled result line: {found[0]}") from None
     for name, value in (("errors", errors), ("wrong-side errors", wrong)):
         if value not in (0, 1, 2):
             raise MeasureError(f"{name} {value:g} is not a count of two reads")
-    return int(errors), split, int(wrong)
+    return int(errors), split, int(wrong), wrong_split
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +126,7 @@ def main():
         decks = write_decks(run)
         code, calibration_log = calibrate(decks["calibration"], run, vdd,
                                           draw.probe_commands("xcore", devices))
-        (errors, split, wrong), log = read_column(run, code,
+        (errors, split, wrong, wrong_split), log = read_column(run, code,
                                                   draw.probe_commands("xcol.xcore", devices))
         draw.check(calibration_log, log, devices, ("calibration", "reads"), "readcal")
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
@@ -140,6 +141,7 @@ def main():
     print(f"code = {code}")
     print(f"split_mv = {split:.2f}")
     print(f"wrong_side_errors = {wrong}")
+    print(f"wrong_split_mv = {wrong_split:.2f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

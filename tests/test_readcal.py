@@ -16,7 +16,7 @@ TEMPLATE = """* title
 .param wrong_t=0 wrong_c=1
 .control
 tran 2p 10n
-echo "readcal result: errors 0 split_mv 30 wrong_side_errors 2"
+echo "readcal result: errors 0 split_mv 30 wrong_side_errors 2 wrong_split_mv 10"
 .endc
 .end
 """
@@ -104,19 +104,21 @@ def test_set_states_need_the_skip_parameter():
 # ----------------------------------------------------------------------------
 
 def test_parse_known_answer():
-    log = "tran done\nreadcal result: errors 0 split_mv 30.12 wrong_side_errors 1\n"
-    assert parse(log) == (0, 30.12, 1)
-    log = "readcal result: errors 2 split_mv 29.5 wrong_side_errors 0\n"
-    assert parse(log) == (2, 29.5, 0)
+    log = "tran done\nreadcal result: errors 0 split_mv 30.12 wrong_side_errors 1 wrong_split_mv 10.4\n"
+    assert parse(log) == (0, 30.12, 1, 10.4)
+    log = "readcal result: errors 2 split_mv 29.5 wrong_side_errors 0 wrong_split_mv 9.8\n"
+    assert parse(log) == (2, 29.5, 0, 9.8)
 
 
 @pytest.mark.parametrize("log", [
     "",
     "readcal result: errors 0 split_mv 30.1\n",
-    "readcal result: errors x split_mv 30.1 wrong_side_errors 1\n",
-    "readcal result: errors 3 split_mv 30.1 wrong_side_errors 1\n",
-    "readcal result: errors 0.5 split_mv 30.1 wrong_side_errors 1\n",
-    "readcal result: errors 0 split_mv 30.1 wrong_side_errors 1\n" * 2,
+    "readcal result: errors 0 split_mv 30.1 wrong_side_errors 1\n",
+    "readcal result: errors x split_mv 30.1 wrong_side_errors 1 wrong_split_mv 10\n",
+    "readcal result: errors 3 split_mv 30.1 wrong_side_errors 1 wrong_split_mv 10\n",
+    "readcal result: errors 0.5 split_mv 30.1 wrong_side_errors 1 wrong_split_mv 10\n",
+    "readcal result: errors 0 split_mv 30.1 wrong_side_errors 1 wrong_split_mv x\n",
+    "readcal result: errors 0 split_mv 30.1 wrong_side_errors 1 wrong_split_mv 10\n" * 2,
 ])
 def test_parse_rejects(log):
     with pytest.raises(MeasureError):
