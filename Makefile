@@ -11,14 +11,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lucsac.toml
 CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml
 
-.PHONY: all netlists rtl run test pytest signoff crossings clean
+.PHONY: all netlists rtl layout rules png run test pytest signoff crossings clean
 .DELETE_ON_ERROR:
 
 GENERATED := spice/lucsac_array.sp benches/system_stimulus.sp \
              benches/column_ic.sp benches/array_ic.sp \
              xschem/lucsac_core.sch
 
-all: netlists rtl $(GENERATED)
+all: netlists rtl layout $(GENERATED)
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -39,6 +39,36 @@ spice/lucsac_array.sp: scripts/gen_array.py
 
 xschem/lucsac_core.sch: scripts/gen_leaf.py
 	python3 $< xschem
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# The drawn core is checked against the core's netlist less its estimated
+# wire loads, which extraction replaces
+build/xschem/lucsac_core_drawn.spice: build/xschem/lucsac_core.spice
+	grep -v cparasitic $< > $@
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lucsac_core.mag build/xschem/lucsac_core_drawn.spice
+
+# Magic also leaves a cell per kit device in the folder, which the
+# flattened core no longer uses
+build/layout/lucsac_core.mag: layout/lucsac_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/lucsac_core.tcl > magic.log 2>&1 \
+	    || { cat magic.log; exit 1; }
+	@test -s $@ && test -s build/layout/lucsac_core.gds
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: layout
+	python3 layout/kit_rules.py build/layout/lucsac_core.gds
+
+# The picture is committed, so it is rebuilt only on request
+png: layout
+	python3 layout/lucsac_core_png.py build/layout/lucsac_core.gds doc/lucsac_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Generated bench parts
@@ -97,7 +127,7 @@ signoff: all
 	done; \
 	exit $$status
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 # Supply and temperature crossings that the five corners leave out, each
 # block's shortest bench once: slow at high supply and cold, fast at low

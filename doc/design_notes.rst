@@ -293,8 +293,10 @@ the cause at tt. At the same SAE delay the read of a 1 parted the latch by
 only 18.5 mV, so the latch and sense lines still held part of the previous
 decision. The calibration then ended at code -15 with 18 read errors
 (signoff sim system at tt, tclk_ns = 2.0, on commit ee13098). This is the
-memory that the trim unit study of 1.14 measures, and it waits for the
-reset of the latch nodes that the new unit brings.
+memory that the trim unit study of 1.14 measures. With the unit of 1.14 and
+its reset of the latch nodes, the system bench at tt and 500 MHz read back
+every cell, with a wake of 30 cycles and read splits of 29.98 mV or more
+(signoff sim system at tt, tclk_ns = 2.0, on commit e7c5365).
 
 1.14 Trim unit topologies compared
 ----------------------------------
@@ -565,6 +567,123 @@ VDDL, and periphery_na is 8.70 nA with both (signoff sim powerdown at
 ff_hot, on the commit that brings the logic rail). The DOUT load stays on
 VDDL outside the IP, and would add about 11 nA there if it shared the
 header's supply, so the benches feed it apart.
+
+1.17 Crossings of supply and temperature
+----------------------------------------
+
+`make crossings` runs the read, power-down and offset benches (two seeds)
+at the supply and temperature crossings that the five corners leave out,
+each with the resistor and capacitor corner of its process corner. The run
+on commit 61a312c (schematic, before the core was drawn) gave the figures
+below; the read energy and the read time are the worst of the nominal and
+two seeds' runs.
+
+.. list-table:: Crossings (make crossings on commit 61a312c)
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Crossing
+     - Read time (ns)
+     - Read energy (fJ)
+     - Periphery (nA)
+     - Residual, seeds 1 and 2 (mV)
+     - Step at code 1 (mV)
+   * - ss, 1.32 V, -20 C
+     - 0.718
+     - 316.7
+     - 0.20
+     - 2.83, 1.31
+     - 4.10, 3.95
+   * - ff, 1.08 V, 105 C
+     - 0.756
+     - 223.9
+     - 6.87
+     - 2.73, 0.86
+     - 3.22, 2.88
+   * - ss, 1.08 V, 105 C
+     - 1.272
+     - 200.9
+     - 1.44
+     - stopped, 1.22
+     - stopped, 3.31
+   * - ff, 1.32 V, -20 C
+     - 0.472
+     - 344.0
+     - 0.82
+     - 3.04, 1.25
+     - 3.33, 2.94
+
+Every block works at the four crossings, and the rows that the benches
+judge are met there, except one run. At ss, 1.08 V and 105 C the offset
+bench stopped in seed 1, because a firing near the flip left the latch
+nodes only 0.54 V apart when the bench read the decision, 0.1 ns before CLK
+rose. The latch is slowest there, and a split within a fraction of a
+millivolt of the flip can leave it short of a full level within the 2.5 ns
+of evaluation. The bench, not the column, has no answer for such a firing.
+This stays open in signoff/pending. The crossings of the MOS corners
+against the opposite resistor and capacitor corners were not run, because
+signoff sim sets only supply, temperature and parameters on a corner.
+
+1.18 Drawn core
+---------------
+
+The core is drawn in Magic by layout/lucsac_core.tcl, which places the
+kit's devices with the kit's Magic Tcl and wires them by coordinates. The
+input pair is drawn ABBA in one diffusion with dummies at both ends, and
+the latch PMOS directly above it in one diffusion, MS4 MS3 MS3 MS4. The
+two sides are mirrored about the centre line, and the trim units of each
+side sit in two columns of eight beside the pair, one side the mirror of
+the other, with their drain, gate and tail buses between the SO_T and SO_C
+stubs so that both nodes see risers of nearly equal length. The core is
+25.04 by 22.67 um (567.8 um2), passes the kit's DRC deck and LVS against
+the core's netlist less its estimated wire loads (signoff run --only
+drc,lvs), and the project's own script gives 7.01 um as the largest
+distance from an N+ area to a substrate tie and no wide-metal spacing
+violation (make rules).
+
+Extraction gave the wiring capacitance below, against the first drawing
+without the trim array and against the estimates of the schematic.
+
+.. list-table:: Wiring capacitance of the drawn core (signoff extract)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Net
+     - Estimate in the schematic
+     - Without trim array
+     - With trim array
+   * - SO_T, SO_C
+     - 2 fF
+     - 5.28, 5.44 fF
+     - 14.48, 14.57 fF
+   * - SO_T to SO_C
+     - none
+     - 1.07 fF
+     - 2.76 fF
+   * - TAIL
+     - 1 fF
+     - 3.24 fF
+     - 9.84 fF
+   * - SL_T, SL_C
+     - 3 fF
+     - 3.31, 3.04 fF
+     - 3.36, 3.03 fF
+
+The trim array's drain lines, gate bus and tail lines put about 9 fF more on
+each latch node, and the extracted core does not yet work as the schematic
+does. With the layout key in the column configuration, the offset bench
+gave steps of 9 to 12 mV at code 1 and residuals of 5.10 to 11.24 mV at tt
+and ff_hot (seeds 1 to 3), and at ss_cold the latch was still unresolved at
+the decision time in all three seeds, while the read time at ss_cold rose
+to 1.485 ns (signoff sim offset and read on the working tree after commit
+61a312c, with the layout key, stopped before sf_cold and fs_hot). The step
+follows the capacitance that a unit's source node moves between the latch
+node and the tail, and the drawn source nodes carry 0.58 fF on average
+against a junction's worth in the schematic. The column configuration
+therefore still simulates the schematic with its estimated wire loads, and
+the core configuration judges the extracted core, whose row stays open. A
+denser unit with short drain lines, and a trim that does not rely on the
+source node's capacitance, come next.
 
 2 Benches
 =========

@@ -1,0 +1,19 @@
+# ============================================================================
+# lucsac_core_png.py    Picture of the drawn sensing core
+# ============================================================================
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.save_image(png, 900, 1150)
