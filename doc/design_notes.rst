@@ -880,3 +880,18 @@ the frozen split grows more slowly than the free-running one, and 40 mV left
 8.7 to 14.0 mV, with an error in each seed (seeds 1 and 2 at ss_cold and
 sf_cold, signoff sim readcal). The calibrated reads are still judged at
 30 mV.
+
+2.10 Slow latch at the offset bench's decision time
+---------------------------------------------------
+
+With latch PMOS of 2.0 um, seeds 5, 8, 9, 10, 16, 19 and 20 at ss_cold
+stopped the offset bench, because a firing near the flip left the latch
+nodes only 0.015 to 0.42 V apart 0.1 ns before CLK rose, and the bench then
+took the firing as undecided (a CI run of commit 34328a7, stopped once the
+offset rows were in). The latch regenerates away from its balance point, so
+such a firing lies far closer to the flip than the 0.2 mV bracket. The
+bench now takes the sign of the node difference once it exceeds 5 mV, and
+still stops below that. Seeds 1 to 10 at ss_cold then all gave residuals,
+0.60 to 3.17 mV (signoff sim offset at ss_cold, --samples 10, with the
+change).
+

@@ -46,6 +46,7 @@ TFIRE         = 0.5e-9
 FIRE_PERIOD   = 4.5e-9
 FIRE_LOW      = 2.5e-9
 EARLY         = 0.1e-9    # decision read this long before CLK rises
+UNRESOLVED    = 5e-3      # V; a node difference under this decides nothing
 # Some mismatch draws at ss_cold leave ngspice no operating point, so every
 # transient starts from zero with the supplies on. The wake burst and the
 # warm-up firings settle the core before any decision is used.
@@ -161,9 +162,13 @@ def decision(difference, vdd):
     """1 when SO_T wins, 0 when SO_C wins, read on the latch nodes.
 
     DOUT is not read: after a split of a fraction of a millivolt it can still
-    be on its way through the set-reset latch at the sampling time.
+    be on its way through the set-reset latch at the sampling time. For the
+    same reason the latch nodes themselves may still be short of half VDD at
+    ss_cold. The latch regenerates away from its balance point, so a firing
+    left that close to the flip takes the sign of the node difference, as
+    long as the difference stands clear of numerical noise.
     """
-    if abs(difference) < 0.5 * vdd:
+    if abs(difference) < UNRESOLVED:
         raise MeasureError(f"latch unresolved at the sampling time "
                            f"(SO_T - SO_C = {difference:.3f} V)")
     return int(difference > 0)

@@ -273,11 +273,16 @@ def test_decision_complement_side_wins():
     assert decision(-VDD, VDD) == 0
 
 
-def test_decision_unresolved_latch_fails():
+def test_decision_slow_latch_takes_the_sign():
+    assert decision(0.015, VDD) == 1
+    assert decision(-0.025, VDD) == 0
+
+
+def test_decision_balanced_latch_fails():
     with pytest.raises(MeasureError, match="unresolved"):
-        decision(0.15, VDD)
+        decision(0.002, VDD)
     with pytest.raises(MeasureError, match="unresolved"):
-        decision(-0.15, VDD)
+        decision(-0.002, VDD)
 
 
 # ----------------------------------------------------------------------------
