@@ -39,42 +39,51 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 ## 2 Results
 
 Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff run` in CI on a clean clone of commit 7acebfa, started
+was made by `signoff run` in CI on a clean clone of commit 1b43ae3, started
 on 2026-12-25. Sampled rows give the worst of seeds 1 to 20 at each corner.
 CI runs the same benches on every landing, and its log is the record.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset, worst of 20 seeds (offset) | 6 mV | 5.02 | 3.25 | 6.09 | 3.50 | 4.97 | missed at ff_hot |
+| Residual offset, worst of 20 seeds (offset) | 6 mV | 3.84 | 3.17 | 4.46 | 3.46 | 3.75 | met |
 | Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.821 | 1.408 | 0.587 | 1.054 | 1.082 | met |
+| Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.737 | 1.288 | 0.538 | 0.954 | 0.978 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Wake to first correct read, 250 MHz (system) | 40 cycles | 26 | 26 | 26 | 26 | 26 | met |
-| Read energy (energy) | 150 fJ | 296 | | | | | missed |
-| Power-down current of the periphery (powerdown) | 20 nA | | | 5.63 | | | met |
+| Wake to first correct read, 250 MHz (system) | 40 cycles | 30 | 30 | 30 | 30 | 30 | met |
+| Read energy (energy) | 150 fJ | 263 | | | | | missed |
+| Power-down current of the periphery (powerdown) | 20 nA | | | 8.72 | | | met |
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
 
-The calibrated reads were made at splits of 29.8 to 31.0 mV, and full
-scale on the wrong side gave an error in every one of the 100 seeds. Both
-decks of each readcal run drew the same threshold shifts for the core's
-first and last transistor. The residual offset of signoff/lucsac_core.toml,
-which runs the same bench on the core alone, is the same in every seed.
+The calibrated reads were made at splits of 29.75 to 30.32 mV. Full scale
+on the wrong side, fired about 10 mV into the split (7.7 to 19.4 mV), gave
+an error in every one of the 100 seeds, and both decks of each readcal run
+drew the same threshold shifts for the core's first and last transistor.
+The system bench read every cell at its SAE timing for a 30 mV split, with
+read splits of 30.2 to 32.5 mV at the cases' looser reltol, and CLR_N rose
+2.9 to 7.8 ns after PD fell. The logic rail took 14.8 fJ a read at tt.
+
+The core is drawn (doc/lucsac_core_layout.png, 567.8 um2) and passes DRC
+and LVS in signoff/lucsac_core.toml, which runs the offset bench on the
+extracted core. There the row misses, with a worst residual of 11.24 mV at
+ff_hot and one seed at ss_cold whose latch was still balanced at the
+decision time, because the drawn wiring loads each latch node with 14.5 fF
+(design notes 1.18). The column configuration therefore still simulates
+the schematic.
 
 The stretch rows are printed and gate nothing. The residual offset is above
-the 3 mV stretch in 33 of 100 seeds. At 500 MHz the system bench reads back
-wrong data at tt, ss_cold, sf_cold and fs_hot, and only ff_hot reads every
-cell. Note that at 500 MHz the two cycles of power-down in the written case
-leave VVDD at 9 to 870 mV at release, so only the long-sleep case starts
-that wake from a collapsed rail.
+the 3 mV stretch in 23 of 100 seeds. At 500 MHz the system bench reads
+every cell at tt and ff_hot and reads wrong data at ss_cold, sf_cold and
+fs_hot.
 
 Other figures of the same run, for the datasheet to come:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Pre-trim offset sigma over 20 seeds, mV | 6.14 | 6.07 | 6.57 | 5.90 | 6.04 |
-| Trim step, mV a unit (code 0 to 8) | 4.36 to 4.57 | 3.16 to 3.39 | 5.21 to 5.46 | 3.30 to 3.48 | 4.27 to 4.52 |
-| Read energy of that corner's read bench, fJ | 296 | 210 | 402 | 220 | 238 |
+| Pre-trim offset sigma over 20 seeds, mV | 8.88 | 8.12 | 9.17 | 8.18 | 8.76 |
+| Trim step at code 1, mV | 3.45 to 4.21 | 2.60 to 3.06 | 3.04 to 3.89 | 2.65 to 3.18 | 3.41 to 4.12 |
+| Trim step over code 15, mV | 4.18 to 4.50 | 3.04 to 3.28 | 3.85 to 4.22 | 3.20 to 3.45 | 4.10 to 4.38 |
+| Read energy of that corner's read bench, fJ | 263 | 195 | 355 | 198 | 213 |
 
 signoff/pending lists every row that is not met and every part that is not
 built yet, with its reason, and CI prints it. doc/design_notes.rst keeps
@@ -139,21 +148,23 @@ before every firing.
 
 Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
 The figures below are the range over the runs of section 2, in which both
-configurations shared the 8 cores, and the whole CI took 66 minutes (3952 s).
+configurations shared the 8 cores, and the whole CI took 90 minutes.
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv | 163 to 258 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 52 to 95 s a seed |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors | 93 to 149 s a seed |
-| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj | 84 to 118 s |
-| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 10 s |
+| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv, clear_ns | 377 to 584 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 68 to 114 s a seed |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors, wrong_split_mv | 99 to 163 s a seed |
+| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj, logic_energy_fj | 111 to 155 s |
+| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 18 s |
 
-The system bench is within the plan's 300 s a run. The offset and readcal
-benches exceed its 25 s and 90 s a seed, and the whole CI its 45 minutes,
-within the 120-minute limit. The calibration transient of the core takes
-about 27 s on its own, and the firings of the offset bench need 4.5 ns each
-to leave no memory with the present trim unit (design notes 2.6).
+Every bench misses the plan's CPU budgets (40 s an offset seed on the
+extracted core, 60 s a readcal seed, 300 s a system run), and the whole CI
+its 60 minutes, within the 120-minute limit. The calibration transient of
+the core takes about 27 s on its own, the system bench now runs a timing
+case, four more wake cycles and the logic's load stand-in, and the runs
+share the cores with the extracted core's offset seeds (signoff/pending,
+cpu_plan).
 
 ## 6 Use
 
