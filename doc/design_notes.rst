@@ -2,9 +2,10 @@
 lucsac design notes
 =====================
 
-Each entry below is a failure met while the first cut of the column was
-built, with its cause and its fix. Every figure comes from the schematic,
-since nothing is drawn or modelled yet, and names the run that showed it.
+Each entry below is a failure met while the column was built, with its
+cause and its fix. Every figure comes from the schematic unless it is said
+to come from the extracted core (sections 1.18 and the layout figures
+there), and names the run that showed it. Nothing is modelled yet.
 Scratch runs were single ngspice decks outside signoff, on the netlists of
 that moment, and are called so.
 
@@ -564,9 +565,11 @@ upper bound that the bench's fixed schedule sets.
 
 In power-down at ff_hot the header draws 5.75 nA from VDDP and 2.95 nA from
 VDDL, and periphery_na is 8.70 nA with both (signoff sim powerdown at
-ff_hot, on the commit that brings the logic rail). The DOUT load stays on
-VDDL outside the IP, and would add about 11 nA there if it shared the
-header's supply, so the benches feed it apart.
+ff_hot, on commit f1eff73), and 8.72 nA with the trim unit of 1.14 (CI run
+of commit 1b43ae3), both on the schematic. The DOUT load stays on VDDL
+outside the IP. In the scratch header decks it drew about 11 nA there, by
+the difference between the supply and the header's branches, so the
+benches feed it apart.
 
 1.17 Crossings of supply and temperature
 ----------------------------------------
@@ -841,23 +844,28 @@ plan whatever the pins do.
 SAE rose 110 ps after the CLK fall at every corner and clock, which gave
 8 to 11 mV at the latch. The bench now times SAE itself. A third case,
 which reads a 1 and a 0 with the logic held in reset, runs first: a late
-pass finds when each split reaches 30 mV, and a second pass, fired there
-less the delay from SAE to ISO, corrects the delay once more by the rate at
-which the split grew. Both cases then fire every read at that delay after
+pass finds when each split reaches 30 mV, and two passes, fired there less
+the delay from SAE to ISO, move the delay by the secant on the smaller
+frozen split (commit ee13098 had one such pass, which left 28.0 to 28.9 mV
+at tt and ss_cold, so the second was added). Both cases then fire every read at that delay after
 the CLK fall, and the analysis prints the split of each read as SAE_I
 reaches a fifth of VDD. The timing passes run at reltol 1e-4, because at
 the 1e-3 of the two cases the split came out 30.2 mV where 1e-4 gave
 28.9 mV for the same delay (tt, scratch copies of the bench). At tt SAE
 now fires 145 ps after the CLK fall, and the reads of both cases parted
 the latch by 30.1 mV or more, with no errors and a wake of 26 cycles
-(signoff sim system at tt on commit ee13098).
+(signoff sim system at tt on commit ee13098). With the logic rail of 1.16
+the first read moved to cycle 29, and in the CI run of commit 1b43ae3 the
+reads parted the latch by 30.2 to 32.5 mV at the five corners.
 
 With the write enable gate in ctrl, the long-sleep case stopped with a
 time step too small, at 6.5 ns at reltol 1e-3 and at 55 ns at 1e-4, where
 the control block without the gate ran through at 1e-3 (scratch copies of
 the bench at tt). A maximum step of 50 ps in place of 100 ps runs it through, at about
-28 s more CPU in the written case. The bench took 288 s at tt, of which
-32 s are the timing passes, against its 300 s.
+28 s more CPU in the written case. The bench took 288 s at tt on commit
+ee13098, of which 32 s were the timing passes, against its 300 s, and 377
+to 584 s in the CI run of commit 1b43ae3, with the logic's load stand-in,
+the longer wake and both configurations sharing the cores.
 
 2.9 Wrong-side reads of the calibrated-read bench
 -------------------------------------------------
