@@ -89,17 +89,33 @@ benches/array_ic.sp: scripts/gen_ic.py
 
 rtl: build/cal.vvp build/cal_vl/lucsac_cal_vl.so
 
+# The logic stops its clock with the kit's clock gate. Icarus cannot read
+# the kit's whole cell library (edge-sensitive ifnone paths), so that one
+# cell is taken out of it.
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+KIT_UDP     := $(KIT_VERILOG)/sg13g2_udp.v
+CLOCK_GATE  := build/rtl/sg13g2_lgcp_1.v
+CAL_RTL     := rtl/lucsac_cal.sv $(CLOCK_GATE) $(KIT_UDP)
+
+$(CLOCK_GATE): $(KIT_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p build/rtl
+	awk '/^`timescale/ { scale = $$0 } \
+	     /^module sg13g2_lgcp_1 / { print scale; copy = 1 } \
+	     copy { print } /^endmodule/ { copy = 0 }' $< > $@
+	@grep -q '^module sg13g2_lgcp_1 ' $@ || { echo "no sg13g2_lgcp_1 in $<"; exit 1; }
+
 # Icarus build, for the logic tests
-build/cal.vvp: rtl/lucsac_cal.sv
+build/cal.vvp: rtl/lucsac_cal.sv $(CLOCK_GATE)
 	@mkdir -p build
-	iverilog -g2012 -Wall -s lucsac_cal -o $@ $<
+	iverilog -g2012 -Wall -s lucsac_cal -o $@ $(CAL_RTL)
 
 # d_cosim runs the Verilator build, because an Icarus simulation can run
 # only once in an ngspice process and the benches reset between transients
-build/cal_vl/lucsac_cal_vl.so: rtl/lucsac_cal_vl.v rtl/lucsac_cal.sv
+build/cal_vl/lucsac_cal_vl.so: rtl/lucsac_cal_vl.v rtl/lucsac_cal.sv $(CLOCK_GATE)
 	@rm -rf build/cal_vl && mkdir -p build/cal_vl
-	cd build/cal_vl && ngspice vlnggen -- --top-module lucsac_cal_vl \
-	    $(CURDIR)/rtl/lucsac_cal_vl.v $(CURDIR)/rtl/lucsac_cal.sv > vlnggen.log 2>&1 \
+	cd build/cal_vl && ngspice vlnggen -- --top-module lucsac_cal_vl -Wno-fatal \
+	    $(CURDIR)/rtl/lucsac_cal_vl.v $(CURDIR)/rtl/lucsac_cal.sv \
+	    $(CURDIR)/$(CLOCK_GATE) $(KIT_UDP) > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cal_vl/vlnggen.log; exit 1; }
 
@@ -138,14 +154,17 @@ CROSSINGS := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ss_cold:vdd=1.08,temp=105 ff_hot:v
 
 crossings: all
 	@mkdir -p build/crossings
-	@for crossing in $(CROSSINGS); do \
+	@failed=""; for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; setting=$${crossing#*:}; \
 	    name=$$corner-$$(echo $$setting | tr ',=' '_-'); \
 	    echo "== $$name"; \
 	    at=""; for value in $$(echo $$setting | tr ',' ' '); do at="$$at --at $$value"; done; \
 	    signoff sim $(CONFIG) read powerdown offset --corner $$corner $$at --samples 2 -j 2 \
-	        --out build/crossings/$$name 2>&1 | tee build/crossings/$$name.log | grep -v '^ '; \
-	done
+	        --out build/crossings/$$name > build/crossings/$$name.log 2>&1 \
+	        || failed="$$failed $$name"; \
+	    grep -v '^ ' build/crossings/$$name.log; \
+	done; \
+	test -z "$$failed" || { echo "crossings that failed:$$failed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -294,12 +294,13 @@ it stands in this design.
    * - RP1
      - With the logic on the column's rail, 23 flip-flops take 0.6 to
        0.8 pJ a read cycle, and d_cosim hides it.
-     - partly fixed
-     - The logic has its own rail VVDDL. The benches load it with a
-       stand-in behind the kit clock gate, stopped by CAL_DONE, and the
-       energy bench prints the logic rail's energy a read. The RTL does
-       not instantiate the clock gate yet.
-     - energy bench (logic_energy_fj); signoff/pending
+     - fixed
+     - The logic has its own rail VVDDL, and its registers run on the kit
+       clock gate sg13g2_lgcp_1, which CAL_DONE closes. The benches load
+       the rail with a stand-in behind the same gate, and the energy bench
+       prints the logic rail's energy a read.
+     - energy bench (logic_energy_fj); the wake bench's clock-gate check
+       in make test; system bench with the gated logic in d_cosim
    * - RP2
      - A 1 kOhm header stalls near 0.5 V at ss_cold under the logic's
        clock current at 500 MHz.

@@ -24,6 +24,7 @@ module lucsac_cal #(
     // -----------------------------------------------------------------------
 
     logic                 clear_n;
+    logic                 clock;
     logic [1:0]           awake_q;
     logic                 awake;
     logic [WAIT_BITS-1:0] wait_q,   wait_d;
@@ -40,6 +41,14 @@ module lucsac_cal #(
     // without a clock, so a short power-down or one with the clock stopped
     // still forces a fresh calibration.
     assign clear_n = RST_N & CLR_N;
+
+    // The kit's clock gate stops the registers' clock once CAL_DONE is set.
+    // The clear reopens it without a clock.
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (clock),
+        .CLK  (CLK),
+        .GATE (~CAL_DONE)
+    );
 
     assign awake    = awake_q[1];
     assign code     = TRIM_T | TRIM_C;
@@ -99,7 +108,7 @@ module lucsac_cal #(
     // Registers
     // -----------------------------------------------------------------------
 
-    always_ff @(posedge CLK or negedge clear_n) begin
+    always_ff @(posedge clock or negedge clear_n) begin
         if (!clear_n) begin
             awake_q  <= '0;
             wait_q   <= '0;

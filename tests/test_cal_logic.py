@@ -2,6 +2,7 @@
 # test_cal_logic.py    Icarus runs of the calibration logic wake bench
 # ============================================================================
 
+import os
 import re
 import shutil
 import subprocess
@@ -11,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lucsac_cal.sv"
+CLOCK_GATE = ROOT / "build" / "rtl" / "sg13g2_lgcp_1.v"
 BENCH = ROOT / "tests" / "cases" / "cal_wake_tb.sv"
 SYNC_CLEAR = ROOT / "tests" / "faults" / "sync_clear.patch"
 
@@ -28,11 +30,21 @@ def tool(name):
     return path
 
 
+def kit_cells():
+    """The kit's clock gate, taken out of its library by make, and its UDPs."""
+    udp = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
+           / "sg13g2_stdcell" / "verilog" / "sg13g2_udp.v")
+    for path in (CLOCK_GATE, udp):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make first")
+    return [str(CLOCK_GATE), str(udp)]
+
+
 def run_bench(folder, rtl):
     image = folder / "cal_wake_tb.vvp"
     build = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-s", "cal_wake_tb",
-         "-o", str(image), str(rtl), str(BENCH)],
+         "-o", str(image), str(rtl), *kit_cells(), str(BENCH)],
         capture_output=True, text=True, timeout=120)
     if build.returncode != 0:
         pytest.fail(f"iverilog failed:\n{build.stdout}{build.stderr}")

@@ -115,6 +115,11 @@ module cal_wake_tb;
     always @(posedge CAL_DONE)
         done_rise_edge = edges;
 
+    // the edge that sets CAL_DONE is the clock gate's last
+    always @(posedge dut.clock)
+        check(CAL_DONE !== 1'b1,
+              $sformatf("clock gate: the logic's clock ran with CAL_DONE high at %0.3f ns", $realtime));
+
     always @(posedge CLK) begin
         if (watch_unknown) begin
             check(!unknown({CAL, CAL_DONE, TRIM_T, TRIM_C}),
