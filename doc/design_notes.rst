@@ -571,6 +571,16 @@ outside the IP. In the scratch header decks it drew about 11 nA there, by
 the difference between the supply and the header's branches, so the
 benches feed it apart.
 
+The registers of lucsac_cal run on the kit clock gate sg13g2_lgcp_1, which
+CAL_DONE closes and the clear reopens. The build takes that one cell out of
+the kit's Verilog library for Icarus and Verilator, with the kit's UDP
+file, because Icarus stops on the library's edge-sensitive ifnone paths.
+The wake bench of make test fails on any edge of the gated clock while
+CAL_DONE is high, and with the gate tied open it gave 96 such failures
+(scratch copy). With the gate in d_cosim the system bench at tt read back
+every cell with a wake of 30 cycles at 250 and 500 MHz (signoff sim system
+at tt, on the working tree after commit 0470c71).
+
 1.17 Crossings of supply and temperature
 ----------------------------------------
 
