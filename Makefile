@@ -145,26 +145,18 @@ signoff: all
 
 test: all pytest rules signoff
 
-# Supply and temperature crossings that the five corners leave out, each
-# block's shortest bench once: slow at high supply and cold, fast at low
-# supply and hot, slow at low supply and hot, fast at high supply and cold.
-# The process corner brings its own resistor and capacitor corner. Too long
-# for CI; doc/design_notes.rst keeps the results.
-CROSSINGS := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ss_cold:vdd=1.08,temp=105 ff_hot:vdd=1.32,temp=-20
+# Crossings that the five corners leave out, each block's shortest bench
+# once: slow at high supply and cold, fast at low supply and hot, slow at
+# low supply and hot, fast at high supply and cold, and the slow and fast
+# MOS corners against the opposite resistor and capacitor corners. The
+# corners are in signoff/crossings.toml. Too long for CI; doc/design_notes.rst
+# keeps the results.
+CROSSINGS := ss_high_cold,ff_low_hot,ss_low_hot,ff_high_cold,ss_cold_passive_bcs,ff_hot_passive_wcs
+JOBS      ?= 4
 
 crossings: all
-	@mkdir -p build/crossings
-	@failed=""; for crossing in $(CROSSINGS); do \
-	    corner=$${crossing%%:*}; setting=$${crossing#*:}; \
-	    name=$$corner-$$(echo $$setting | tr ',=' '_-'); \
-	    echo "== $$name"; \
-	    at=""; for value in $$(echo $$setting | tr ',' ' '); do at="$$at --at $$value"; done; \
-	    signoff sim $(CONFIG) read powerdown offset --corner $$corner $$at --samples 2 -j 2 \
-	        --out build/crossings/$$name > build/crossings/$$name.log 2>&1 \
-	        || failed="$$failed $$name"; \
-	    grep -v '^ ' build/crossings/$$name.log; \
-	done; \
-	test -z "$$failed" || { echo "crossings that failed:$$failed"; exit 1; }
+	signoff sim signoff/crossings.toml read powerdown offset --corner $(CROSSINGS) \
+	    --samples 2 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
