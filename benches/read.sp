@@ -74,9 +74,8 @@ xdlow low_src low  vbench 0 bench_drive
 * Passes
 * ----------------------------------------------------------------------------
 
-* Pass 1 fires late and finds when each split reaches 30 mV. Later passes
-* move SAE until the split frozen at the firing, taken as SAE_I reaches a
-* fifth of vdd with the isolation gates already off, is 30 mV.
+* A late pass and three secant passes time SAE for a 30 mV split at the
+* latch, and the last of them gives the figures.
 .control
 set num_threads=1
 let stop = 4*tclk
@@ -89,66 +88,7 @@ let start = 2.5*tclk
 set start2 = $&start
 set stop = $&stop
 
-tran 2p $stop 0 20p
-rusage time
-let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
-meas tran t30_one when split=0.03 rise=1 from=$start1
-meas tran t20_one when split=0.02 rise=1 from=$start1
-meas tran t40_one when split=0.04 rise=1 from=$start1
-meas tran t30_zero when split=-0.03 fall=1 from=$start2
-meas tran t20_zero when split=-0.02 fall=1 from=$start2
-meas tran t40_zero when split=-0.04 fall=1 from=$start2
-let value = 0.02/(t40_one - t20_one)
-set rate_one = $&value
-let value = 0.02/(t40_zero - t20_zero)
-set rate_zero = $&value
-
-* the isolation gates freeze the split about when ISO crosses half of vdd,
-* so the first try moves SAE by the SAE to ISO delay of this pass
-let value = vdd_run/2
-set half_iso = $&value
-meas tran iso_one when v(xcol.iso)=$half_iso rise=1 from=$start1
-meas tran iso_zero when v(xcol.iso)=$half_iso rise=1 from=$start2
-let value = t30_one - (iso_one - tsae1_late)
-set sae_one = $&value
-let value = t30_zero - (iso_zero - tsae2_late)
-set sae_zero = $&value
-
-set passes = 0
-repeat 3
-  alterparam tsae1 = $sae_one
-  alterparam tsae2 = $sae_zero
-  reset
-  tran 2p $stop 0 20p
-  rusage time
-  let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
-  meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
-  meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
-  meas tran split_one find split at=$&fire_one
-  meas tran split_zero find split at=$&fire_zero
-
-  * secant on the frozen split once two passes exist
-  if $passes > 0
-    let slope = (split_one - $past_split_one)/($sae_one - $past_one)
-    if slope > 0.1*$rate_one
-      set rate_one = $&slope
-    end
-    let slope = ($past_split_zero - split_zero)/($sae_zero - $past_zero)
-    if slope > 0.1*$rate_zero
-      set rate_zero = $&slope
-    end
-  end
-  let value = $passes + 1
-  set passes = $&value
-  set past_one = $sae_one
-  set past_zero = $sae_zero
-  set past_split_one = $&split_one
-  set past_split_zero = $&split_zero
-  let value = $sae_one + (0.03 - split_one)/$rate_one
-  set sae_one = $&value
-  let value = $sae_zero + (0.03 + split_zero)/$rate_zero
-  set sae_zero = $&value
-end
+source $ROOT/benches/sae_passes.ngs
 
 * last pass: timing, levels and energy
 let half = $supply/2

@@ -125,70 +125,8 @@ set high = $&value
 let value = 0.3*vdd_run
 set low = $&value
 
-* pass 1 fires late and finds when each split reaches 30 mV
-tran 2p $stop 0 20p
-rusage time
-let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
-meas tran t30_one when split=0.03 rise=1 from=$start1
-meas tran t20_one when split=0.02 rise=1 from=$start1
-meas tran t40_one when split=0.04 rise=1 from=$start1
-meas tran t30_zero when split=-0.03 fall=1 from=$start2
-meas tran t20_zero when split=-0.02 fall=1 from=$start2
-meas tran t40_zero when split=-0.04 fall=1 from=$start2
-let value = 0.02/(t40_one - t20_one)
-set rate_one = $&value
-let value = 0.02/(t40_zero - t20_zero)
-set rate_zero = $&value
-
-* the isolation gates freeze the split about when ISO crosses half of vdd,
-* so the first try moves SAE by the SAE to ISO delay of this pass
-let value = vdd_run/2
-set half_iso = $&value
-meas tran iso_one when v(xcol.iso)=$half_iso rise=1 from=$start1
-meas tran iso_zero when v(xcol.iso)=$half_iso rise=1 from=$start2
-let value = t30_one - (iso_one - tsae1_late)
-set sae_one = $&value
-let value = t30_zero - (iso_zero - tsae2_late)
-set sae_zero = $&value
-
-* later passes move SAE until the split frozen at the firing is 30 mV
-set passes = 0
-repeat 3
-  alterparam tsae1 = $sae_one
-  alterparam tsae2 = $sae_zero
-  reset
-  tran 2p $stop 0 20p
-  rusage time
-  let split = v(xcol.xcore.so_t) - v(xcol.xcore.so_c)
-  meas tran fire_one when v(xcol.sae_i)=$fire rise=1 from=$start1
-  meas tran fire_zero when v(xcol.sae_i)=$fire rise=1 from=$start2
-  meas tran split_one find split at=$&fire_one
-  meas tran split_zero find split at=$&fire_zero
-  set last_one = $&split_one
-  set last_zero = $&split_zero
-
-  * secant on the frozen split once two passes exist
-  if $passes > 0
-    let slope = (split_one - $past_split_one)/($sae_one - $past_one)
-    if slope > 0.1*$rate_one
-      set rate_one = $&slope
-    end
-    let slope = ($past_split_zero - split_zero)/($sae_zero - $past_zero)
-    if slope > 0.1*$rate_zero
-      set rate_zero = $&slope
-    end
-  end
-  let value = $passes + 1
-  set passes = $&value
-  set past_one = $sae_one
-  set past_zero = $sae_zero
-  set past_split_one = $&split_one
-  set past_split_zero = $&split_zero
-  let value = $sae_one + (0.03 - split_one)/$rate_one
-  set sae_one = $&value
-  let value = $sae_zero + (0.03 + split_zero)/$rate_zero
-  set sae_zero = $&value
-end
+* SAE timed for a 30 mV split at the latch
+source $ROOT/benches/sae_passes.ngs
 
 * the last pass was simulated with past_one and past_zero, and DOUT holds
 * through the next precharge; "<" would redirect, so lt and gt compare
