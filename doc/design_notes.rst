@@ -698,6 +698,79 @@ the core configuration judges the extracted core, whose row stays open. A
 denser unit with short drain lines, and a trim that does not rely on the
 source node's capacitance, come next.
 
+1.19 Trim units with a twin node
+-------------------------------
+
+A unit whose source node moves from the latch node to the tail gives a
+step set by that node's capacitance, so the drawn wiring sets the step.
+Each unit was therefore given a twin node of the same drawing, which takes
+the latch node while the unit's own node is on the tail, so that each
+latch node carries the same capacitance whatever the code. The offset bench
+on scratch copies of the core (signoff sim offset, seeds 1 and 2, on the
+working tree after commit 0470c71) gave the steps below, as lsb_mv and
+full_scale_mv.
+
+.. list-table:: Steps with 0 and 0.6 fF added on every source and twin node
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Unit
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Present unit, 0 fF
+     - 2.61 / 3.14
+     - 3.80 / 4.27
+     - 3.59 / 4.14
+   * - Present unit, 0.6 fF
+     - 5.66 / 7.20
+     - 8.34 / 10.04
+     - no flip found
+   * - Twin, nFET switch to the tail, dummy gate on TAIL, unit
+       0.15/0.5 um, 0 fF
+     - 1.76 / 1.24
+     - 3.41 / 2.39
+     - 5.01 / 3.72
+   * - The same, 0.6 fF
+     - 1.48 / 1.03
+     - 3.13 / 2.19
+     - 5.17 / 4.07
+
+The twin works as meant: 0.6 fF on every node moved the steps by 0.4 mV at
+most, where it doubled those of the present unit. What is left is the
+unit's current against the charge of its gate on the other latch node, and
+that difference does not track the corners. Over unit lengths of 0.13 to
+0.8 um and switch widths of 0.15 to 1.0 um the step at ff_hot was 3 to 6
+times that at ss_cold, and it changed sign near L = 0.6 um. With the twin
+as first drawn (PMOS switches only, and a dummy whose gate is on VSS) the
+trim acted backwards, with steps of -1.2 to -2.0 mV, because an on unit's
+source node cannot follow the tail below a PMOS threshold, and the
+calibration ran to code -15. A dummy that matches the gate charge instead,
+an nFET capacitor on the other latch node that sits on the tail while its
+unit is off, gave 0.34, 1.5 and 6.5 mV a unit at ss_cold, tt and ff_hot
+with a unit of 0.15/0.6 um, and 0.31, 0.6 and 3.1 mV at 0.15/0.13 um. The
+best twin (table above, five corners in three seeds) stepped 1.11 to 5.01
+mV, with 16.7 mV of full scale at ss_cold, and its flips moved by up to
+7.8 mV at ss_cold with 1 ns of precharge. Its read time at ss_cold was
+1.367 ns against 1.288 ns.
+
+A drawing of the twin units (six devices a unit, a 3 by 5 common-centroid
+array a side, DRC and LVS clean) put 32.3 fF of wiring on each latch node
+and 27.8 fF on the tail, against 14.5 and 9.8 fF before, while the source
+and twin nodes came out within 0.03 fF of each other (signoff extract of a
+scratch layout). The extraction charges 60 to 80 aF/um on a long line
+wherever it runs, and fifteen separate units a side need about 30 um of
+line on each node.
+
+The present unit is kept. Its step tracks the corners within 1.6 because
+it comes from capacitance, but it needs a source node of about 0.1 fF,
+where a PMOS switch across the well edge cannot be drawn under 0.3 fF. Two
+ways remain open: a unit whose switched node is a diffusion shared with
+its switch, which needs an nFET switch and a cure for the memory that
+such a switch gave in 1.8, or bits drawn as single multi-finger devices
+with a twin of their gate charge, which shortens the lines that the
+separate units need.
+
 2 Benches
 =========
 
@@ -818,6 +891,13 @@ These did not pay and were dropped:
   three retimed passes in seeds 1 to 5 at ss_cold, as the secant does,
   because the frozen split grows more slowly than the free-running split.
 - A maximum step of 400 ps in the system bench (more rejected steps).
+- Firings of 3.0 ns (1.5 ns of precharge and 1.5 ns of evaluation) in
+  place of 4.5 ns. A sample at tt took 67.5 to 72.9 s against 68.2 to
+  70.3 s, because the step count follows the edges rather than the length,
+  and at ss_cold the latch was still unresolved at the decision time in
+  both seeds (scratch copy of the offset bench, seeds 1 and 2, on the
+  working tree after commit 0470c71). The calibration took 24 to 31 s of
+  each sample and the firings the rest.
 
 In the CI run on a clean clone of commit 7acebfa, with both configurations
 sharing the 8 cores, an offset sample took 52 to 95 s, a readcal sample
