@@ -498,6 +498,24 @@ latch and tail terms together. The control block is not resized yet,
 because the read time at ss_cold (1.408 ns) leaves no margin until the
 latch is faster.
 
+The control block was then resized stage by stage against its loads, and
+its ISO gate and firing NOR became one OAI gate and an inverter. Its read
+energy at tt fell from 89.9 to 69.4 fJ: clock inverters 27.5 to 17.0 fJ,
+PCB_N final stage 19.9 to 18.3 fJ, SAE_I stages 14.8 to 14.5 fJ, ISO gate
+12.8 to 10.1 fJ, firing gate 8.7 to 4.5 fJ and tail delay 6.3 to 5.1 fJ
+(scratch split deck). About 38 fJ of it charges loads outside the block,
+the colpre gates and wire on PCB_N and the core's gates and wire on PCS_N,
+ISO and SAE_I, so the block alone cannot reach its 40 fJ. The delay from
+ISO to SAE_I was kept at least as long as before at every corner (169 ps
+at tt, 294 ps at ss_cold, 117 ps at ff_hot), because the latch needs the
+isolation gates off before it fires. read_energy_fj at tt fell from 262.6
+to 241.0 fJ, read_time_ns went from 1.288 to 1.271 ns at ss_cold and from
+0.737 to 0.743 ns at tt, the system bench read back every cell with a wake
+of 30 cycles at ss_cold and tt at 250 MHz, and periphery_na at ff_hot was
+8.67 nA (signoff sim on a copy of commit 1ca12dd with the new control
+block). The precharge now starts 55 ps later at tt and 96 ps later at
+ss_cold, which the 250 MHz clock leaves room for.
+
 1.16 Logic rail and clear
 -------------------------
 
