@@ -770,7 +770,13 @@ with a unit of 0.15/0.6 um, and 0.31, 0.6 and 3.1 mV at 0.15/0.13 um. The
 best twin (table above, five corners in three seeds) stepped 1.11 to 5.01
 mV, with 16.7 mV of full scale at ss_cold, and its flips moved by up to
 7.8 mV at ss_cold with 1 ns of precharge. Its read time at ss_cold was
-1.367 ns against 1.288 ns.
+1.367 ns against 1.288 ns. Near L = 0.6 um the two terms track each other:
+a unit of 0.15/0.6 um stepped only 0.7 to 1.3 mV, but evenly over the three
+corners, and 0.3/0.6 um stepped 2.42 to 3.07, 3.32 to 3.86 and 3.00 to
+3.31 mV at code 1 and 1.80 to 2.00, 2.15 to 2.40 and 1.52 to 1.79 mV over
+code 15 at ss_cold, tt and ff_hot. At 0.45/0.6 um the step at code 1 rose
+to 7.1 to 7.6 mV at tt and ff_hot, with 3.7 to 4.5 mV over code 15, and one
+seed at ss_cold was unresolved at the decision time.
 
 A drawing of the twin units (six devices a unit, a 3 by 5 common-centroid
 array a side, DRC and LVS clean) put 32.3 fF of wiring on each latch node
