@@ -155,6 +155,7 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_low_hot,ff_high_cold,ss_cold_passive_bcs
 JOBS      ?= 4
 
 crossings: all
+	rm -rf build/crossings
 	signoff sim signoff/crossings.toml read powerdown offset --corner $(CROSSINGS) \
 	    --samples 2 -j $(JOBS) --out build/crossings
 
