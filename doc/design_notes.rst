@@ -299,6 +299,27 @@ its reset of the latch nodes, the system bench at tt and 500 MHz read back
 every cell, with a wake of 30 cycles and read splits of 29.98 mV or more
 (signoff sim system at tt, tclk_ns = 2.0, on commit e7c5365).
 
+At ss_cold the 500 MHz clock still fails, with 22 read errors although the
+first read after the wake is right (wake_cycles 30), and one read parted
+the latch by -43.8 mV where the data asked for a positive split (signoff
+sim system at ss_cold, tclk_ns = 2.0, on commit dc088ef). The timing case
+of that run, rerun from its deck with the bitlines and sense lines saved,
+shows why. The precharge starts when PCB_N falls, 637 ps after the CLK
+rise, and ends 382 ps after the CLK fall, so at 500 MHz the bitlines are
+precharged for about 0.75 ns, of which 0.23 ns overlap the next wordline.
+When the wordline of the read of a 0 rises, 3.1 ns into the run, the
+previous read of a 1 still holds BLT0 and BLC0 at 1.004 and 0.967 V, the
+sense lines at 1.010 and 0.947 V and the latch nodes at 1.046 and 0.836 V,
+against 1.08 V of supply. The read of a 0 therefore starts with the
+previous decision on every node, parts the latch by only 22 to 28 mV at the
+SAE delay that gives the read of a 1 32 to 41 mV, and in the cases some
+reads come out wrong. The cure is a precharge that starts within about
+0.2 ns of the CLK rise, which needs a faster PCB_N path than the sg13_hv
+final stage on VDDP gives at ss_cold, and a latch-node reset that finishes
+within the precharge. It is not made here, because the 500 MHz rows are
+stretch rows and the read time at ss_cold (1.27 ns) leaves no evaluation
+phase of 1 ns in any case.
+
 1.14 Trim unit topologies compared
 ----------------------------------
 
