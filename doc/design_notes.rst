@@ -316,9 +316,8 @@ SAE delay that gives the read of a 1 32 to 41 mV, and in the cases some
 reads come out wrong. The cure is a precharge that starts within about
 0.2 ns of the CLK rise, which needs a faster PCB_N path than the sg13_hv
 final stage on VDDP gives at ss_cold, and a latch-node reset that finishes
-within the precharge. It is not made here, because the 500 MHz rows are
-stretch rows and the read time at ss_cold (1.27 ns) leaves no evaluation
-phase of 1 ns in any case.
+within the precharge. It is not made here, because only the stretch rows
+run at 500 MHz.
 
 1.14 Trim unit topologies compared
 ----------------------------------
