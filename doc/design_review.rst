@@ -254,8 +254,15 @@ it stands in this design.
        unit with a PMOS switch, latch PMOS of 2.0 um, latch-node reset PMOS
        and a 1.0 um tail precharge. The ratio over corners, full scale and
        memory at ff_hot meet their budgets; the step at tt and ff_hot, the
-       trim load at code 15 and the memory at ss_cold do not.
-     - offset bench (lsb_mv, full_scale_mv); design notes 1.14;
+       trim load at code 15 and the memory at ss_cold do not. On the drawn
+       core the step grows two to three times with the source nodes'
+       wiring. Units with a twin node, which hold the latch-node
+       capacitance whatever the code, were simulated and drawn (design
+       notes 1.19): the wiring no longer moves their step, but the step
+       left over does not track the corners except near L = 0.6 um, and
+       fifteen separate units a side put 32 fF of wiring on each latch
+       node.
+     - offset bench (lsb_mv, full_scale_mv); design notes 1.14 and 1.19;
        signoff/pending
    * - FC4
      - trim_step_mv is the shift from code 0 to 8 over 8, while the trim
