@@ -619,17 +619,18 @@ CAL_DONE is high, and with the gate tied open it gave 96 such failures
 every cell with a wake of 30 cycles at 250 and 500 MHz (signoff sim system
 at tt, on the working tree after commit 0470c71).
 
-1.17 Crossings of supply and temperature
-----------------------------------------
+1.17 Crossings
+--------------
 
 `make crossings` runs the read, power-down and offset benches (two seeds)
-at the supply and temperature crossings that the five corners leave out,
-each with the resistor and capacitor corner of its process corner. The run
-on commit 61a312c (schematic, before the core was drawn) gave the figures
-below; the read energy and the read time are the worst of the nominal and
-two seeds' runs.
+at the corners of signoff/crossings.toml, which the five corners leave
+out: the four crossings of supply and temperature, each with the resistor
+and capacitor corner of its process corner, and the slow and fast MOS
+corners at their own supply and temperature against the opposite resistor
+and capacitor corner. The run on commit 484d10e (schematic) gave the
+figures below. The read time and read energy are those of the nominal run.
 
-.. list-table:: Crossings (make crossings on commit 61a312c)
+.. list-table:: Crossings (make crossings on commit 484d10e)
    :header-rows: 1
    :widths: 28 14 14 14 16 14
 
@@ -640,40 +641,48 @@ two seeds' runs.
      - Residual, seeds 1 and 2 (mV)
      - Step at code 1 (mV)
    * - ss, 1.32 V, -20 C
-     - 0.718
-     - 316.7
+     - 0.724
+     - 289.2
      - 0.20
-     - 2.83, 1.31
-     - 4.10, 3.95
+     - 2.69, 1.24
+     - 4.15, 4.02
    * - ff, 1.08 V, 105 C
-     - 0.756
-     - 223.9
-     - 6.87
-     - 2.73, 0.86
-     - 3.22, 2.88
+     - 0.766
+     - 203.4
+     - 6.83
+     - 2.54, 0.84
+     - 3.20, 2.97
    * - ss, 1.08 V, 105 C
-     - 1.272
-     - 200.9
-     - 1.44
-     - stopped, 1.22
-     - stopped, 3.31
+     - 1.274
+     - 179.0
+     - 1.49
+     - 3.03, 1.19
+     - 3.50, 3.31
    * - ff, 1.32 V, -20 C
-     - 0.472
-     - 344.0
-     - 0.82
-     - 3.04, 1.25
-     - 3.33, 2.94
+     - 0.479
+     - 316.0
+     - 0.84
+     - 2.94, 1.21
+     - 3.40, 3.00
+   * - ss, 1.08 V, -20 C, resistors and capacitors bcs
+     - 1.242
+     - 171.0
+     - 0.20
+     - 1.92, 1.58
+     - 2.82, 2.75
+   * - ff, 1.32 V, 105 C, resistors and capacitors wcs
+     - 0.559
+     - 334.7
+     - 8.88
+     - 1.02, 0.31
+     - 3.34, 2.86
 
-Every block works at the four crossings, and the rows that the benches
-judge are met there, except one run. At ss, 1.08 V and 105 C the offset
-bench stopped in seed 1, because a firing near the flip left the latch
-nodes only 0.54 V apart when the bench read the decision, 0.1 ns before CLK
-rose. The latch is slowest there, and a split within a fraction of a
-millivolt of the flip can leave it short of a full level within the 2.5 ns
-of evaluation. The bench, not the column, has no answer for such a firing.
-This stays open in signoff/pending. The crossings of the MOS corners
-against the opposite resistor and capacitor corners were not run, because
-signoff sim sets only supply, temperature and parameters on a corner.
+Every block works at the six crossings, and the rows that the benches judge
+are met there: the worst residual is 3.03 mV, the slowest read 1.274 ns and
+the largest periphery current 8.88 nA. The read energy follows the supply
+and is judged at tt only. An earlier run on commit 61a312c, before the
+offset bench took the sign of a slow latch (2.10), stopped at ss, 1.08 V
+and 105 C in seed 1; seed 1 now decides there.
 
 1.18 Drawn core
 ---------------

@@ -178,7 +178,7 @@ means that every failure stands in signoff/pending.
 |---|---|
 | `make run` | Builds everything and runs the system bench at tt, printing its figures |
 | `make test` | What CI runs: build with the core layout, pytest, the project's own layout rule check, then `signoff run` on signoff/lucsac.toml and signoff/lucsac_core.toml side by side |
-| `make crossings` | Read, power-down and offset benches at the supply and temperature crossings outside the five corners; too long for CI |
+| `make crossings` | Read, power-down and offset benches at the corners of signoff/crossings.toml (supply and temperature crossings, and the slow and fast MOS corners against the opposite resistor and capacitor corners); too long for CI |
 
 ## 7 Files
 
