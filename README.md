@@ -191,5 +191,5 @@ means that every failure stands in signoff/pending.
 | benches/ | ngspice testbenches; system_stimulus.sp and the .ic files are generated |
 | lucsac/ | Bench scripts and measurement code |
 | tests/ | pytest tests, logic testbench, planted faults |
-| signoff/ | Configurations of the column (kind models) and of the core (kind analog), locked limits, pending list |
+| signoff/ | Configurations of the column (kind models), of the core (kind analog) and of the crossings (make crossings only), locked limits, pending list |
 | doc/ | Design review, design notes and a picture of the drawn core |
