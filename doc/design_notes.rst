@@ -1046,3 +1046,17 @@ still stops below that. Seeds 1 to 10 at ss_cold then all gave residuals,
 0.60 to 3.17 mV (signoff sim offset at ss_cold, --samples 10, with the
 change).
 
+2.11 Calibration through the column with mismatch
+-------------------------------------------------
+
+The system bench runs without mismatch in CI. Once, a scratch configuration
+gave it a sampled row at tt and 250 MHz, so that seeds 1 to 8 drew the same
+cores as the offset bench's seeds 1 to 8 (the column instantiates the core
+first). The logic then calibrated each core through the column wiring and
+read back every cell with a wake of 30 cycles. Seed 3, with a pre-trim
+offset of +16.97 mV, ended at code -4, and seed 8, with -14.57 mV, at code
++4. The offset bench gave -4 and +3 for the same draws, and the other six
+seeds ended within one code of it (signoff sim system with the scratch
+row, on commit a4997de, against the offset bench in the CI run of commit
+4480561, whose circuits are the same). A sample took 373 to 815 s of CPU,
+with the CI sharing the cores.

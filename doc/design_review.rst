@@ -105,14 +105,14 @@ Each was worked through the design as it stands, with the result below.
      - Only the system bench joins the logic to the transistors, and its
        latch has no mismatch, so a dead or misordered TRIM_C path still
        passes every row.
-     - still open
+     - fixed
      - The offset bench runs the logic in the loop on the core with each
-       mismatch draw. Its seeds gave pre-trim offsets of -11.6 to +11.2 mV
-       and codes of both signs, so both trim sides are driven by the logic
-       on transistors. The column wiring from the logic to the core is
-       still run only by the nominal system bench, and a system run with
-       fixed draws of about +15 and -15 mV is not built.
-     - offset bench; signoff/pending
+       mismatch draw, with codes of both signs. A system run with the
+       draws of seeds 1 to 8 at tt calibrated through the column wiring
+       and read back every cell; seed 3 (+16.97 mV before trim) ended at
+       code -4 and seed 8 (-14.57 mV) at code +4 (design notes 2.11).
+     - offset bench; a one-off system run with mismatch (design notes
+       2.11), not in CI
    * - R2
      - The split is read while the isolation gates still conduct, so the
        latch may decide on more than 30 mV.
