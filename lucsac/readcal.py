@@ -19,6 +19,7 @@ PINS   = re.compile(r"^\.param pin_t0=0 .*\n\.param pin_c0=0 .*\n", re.M)
 WRONG  = re.compile(r"^\.param wrong_t=0 wrong_c=1\n", re.M)
 TRAN   = re.compile(r"^(\s*tran \S+ \S+ \S+ \S+)\s*$", re.M)
 SKIP   = re.compile(r"^\.param skip=1\n", re.M)
+SOURCE = re.compile(r"^source (\S+)\s*$", re.M)
 END    = re.compile(r"^\.endc\s*\n", re.M)
 NO_OPERATING_POINT = "Transient op failed"
 RESULT = re.compile(r"^readcal result: errors (\S+) split_mv (\S+) wrong_side_errors (\S+)"
@@ -83,11 +84,22 @@ def parse(log):
 # Bench
 # ----------------------------------------------------------------------------
 
-def from_set_states(deck):
+def from_set_states(deck, folder):
     """The deck with every transient started from its .ic states (uic),
-    and with cycle 0 simulated to settle them."""
-    text, found = TRAN.subn(r"\1 uic", deck)
-    if found == 0:
+    and with cycle 0 simulated to settle them. A script that the deck
+    sources gets a uic copy in folder."""
+    def sourced(match):
+        script = Path(match.group(1))
+        text, found = TRAN.subn(r"\1 uic", script.read_text())
+        if found == 0:
+            raise BenchError(f"{script.name} has no transient to start from set states")
+        copy = Path(folder) / f"{script.stem}_uic{script.suffix}"
+        copy.write_text(text)
+        return f"source {copy}"
+
+    text, scripts = SOURCE.subn(sourced, deck)
+    text, found = TRAN.subn(r"\1 uic", text)
+    if found + scripts == 0:
         raise BenchError("the read deck has no transient to start from set states")
     text, found = SKIP.subn(".param skip=0\n", text)
     if found != 1:
@@ -112,7 +124,7 @@ def read_column(run, code, probes):
     if NO_OPERATING_POINT in log:
         print("readcal: no operating point, so the reads start from set states",
               file=sys.stderr)
-        status, log = simulate(run, "readcal_column_uic", from_set_states(text))
+        status, log = simulate(run, "readcal_column_uic", from_set_states(text, run))
     if status != 0:
         raise BenchError(f"ngspice exited {status} in the reads")
     return parse(log), log

@@ -80,23 +80,43 @@ def test_deck_without_pin_lines_fails(monkeypatch):
         column_deck(TEMPLATE.replace(".param wrong_t=0 wrong_c=1\n", ""), 1, "h", "n")
 
 
-def test_set_states_start_every_transient_from_cycle_0():
+def test_set_states_start_every_transient_from_cycle_0(tmp_path):
     deck = (".param skip=1\n.param shift={skip*tclk}\n"
             "tran 2p $stop 0 20p\nrepeat 3\n  tran 2p $stop 0 20p\nend\nmeas tran x find v(a) at=1n\n")
-    assert from_set_states(deck) == (".param skip=0\n.param shift={skip*tclk}\n"
-                                     "tran 2p $stop 0 20p uic\nrepeat 3\n"
-                                     "  tran 2p $stop 0 20p uic\nend\n"
-                                     "meas tran x find v(a) at=1n\n")
+    assert from_set_states(deck, tmp_path) == (".param skip=0\n.param shift={skip*tclk}\n"
+                                               "tran 2p $stop 0 20p uic\nrepeat 3\n"
+                                               "  tran 2p $stop 0 20p uic\nend\n"
+                                               "meas tran x find v(a) at=1n\n")
 
 
-def test_set_states_need_a_transient():
+def test_set_states_reach_a_sourced_script(tmp_path):
+    script = tmp_path / "passes.ngs"
+    script.write_text("*ng_script\n.control\nrepeat 3\n  tran 2p $stop 0 20p\nend\n.endc\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    deck = f".param skip=1\nsource {script}\nmeas tran x find v(a) at=1n\n"
+    copy = run / "passes_uic.ngs"
+    assert from_set_states(deck, run) == (f".param skip=0\nsource {copy}\n"
+                                          "meas tran x find v(a) at=1n\n")
+    assert copy.read_text() == "*ng_script\n.control\nrepeat 3\n  tran 2p $stop 0 20p uic\nend\n.endc\n"
+    assert "uic" not in script.read_text()
+
+
+def test_set_states_need_a_transient_in_a_sourced_script(tmp_path):
+    script = tmp_path / "passes.ngs"
+    script.write_text("*ng_script\n.control\nop\n.endc\n")
+    with pytest.raises(BenchError, match="passes.ngs has no transient"):
+        from_set_states(f".param skip=1\nsource {script}\ntran 2p $stop 0 20p\n", tmp_path)
+
+
+def test_set_states_need_a_transient(tmp_path):
     with pytest.raises(BenchError, match="transient"):
-        from_set_states(".param skip=1\nop\nmeas tran x find v(a) at=1n\n")
+        from_set_states(".param skip=1\nop\nmeas tran x find v(a) at=1n\n", tmp_path)
 
 
-def test_set_states_need_the_skip_parameter():
+def test_set_states_need_the_skip_parameter(tmp_path):
     with pytest.raises(BenchError, match="skip"):
-        from_set_states("tran 2p $stop 0 20p\n")
+        from_set_states("tran 2p $stop 0 20p\n", tmp_path)
 
 
 # ----------------------------------------------------------------------------
