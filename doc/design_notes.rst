@@ -1060,3 +1060,19 @@ seeds ended within one code of it (signoff sim system with the scratch
 row, on commit a4997de, against the offset bench in the CI run of commit
 4480561, whose circuits are the same). A sample took 373 to 815 s of CPU,
 with the CI sharing the cores.
+
+2.12 Start from set states lost in the shared SAE passes
+--------------------------------------------------------
+
+When the read and readcal benches came to source one script for their SAE
+passes, the readcal bench's fallback for a draw with no operating point
+still added uic to the transients of the deck alone, so the passes in the
+script again asked for an operating point. In the CI run of commit 4480561
+seed 19 at ss_cold found none, every pass failed, and the bench printed no
+result, which failed CI. The fallback now writes a copy of each sourced
+script with uic on its transients into the run folder and sources that
+copy, and tests/test_readcal.py checks it. The same draw then read both
+cells with no error at a split of 30.02 mV, with an error on the wrong side
+(python3 -m lucsac.readcal on that run's header and netlist, commit
+10d1a4a). The first attempt from the operating point still runs all its
+passes before the fallback, which cost that seed 373 s of CPU.
