@@ -294,9 +294,11 @@ it stands in this design.
      - Measured and shortened where it did not change what is checked
        (design notes 2.6). In the CI run of commit 7acebfa an offset
        sample took 52 to 95 s, a readcal sample 93 to 149 s and a system
-       run 163 to 258 s, and the whole CI 66 minutes. The calibration
-       transient alone takes about 27 s, so the offset and readcal budgets
-       and the CI time are still missed.
+       run 163 to 258 s, and the whole CI 66 minutes. In the CI run of
+       commit 4480561 they took 57 to 94 s, 72 to 101 s and 216 to 316 s,
+       and the whole CI 68 minutes. The calibration transient alone takes
+       25 to 31 s, so the offset and readcal budgets and the CI time are
+       still missed.
      - cpu_s of every bench; signoff/pending
    * - RP1
      - With the logic on the column's rail, 23 flip-flops take 0.6 to

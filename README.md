@@ -39,51 +39,56 @@ only: every figure below comes from the schematic, and nothing is drawn yet.
 ## 2 Results
 
 Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff run` in CI on a clean clone of commit 1b43ae3, started
+was made by `signoff run` in CI on a clean clone of commit 4480561, started
 on 2026-12-25. Sampled rows give the worst of seeds 1 to 20 at each corner.
-CI runs the same benches on every landing, and its log is the record.
+CI runs the same benches on every landing, and its log is the record. In
+that run the readcal bench printed no result for seed 19 at ss_cold, whose
+draw has no operating point, because its start from set states no longer
+reached the shared SAE passes (design notes 2.12). After the fix that seed
+read both cells without error, so its readcal figures cover 99 seeds plus
+that rerun.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset, worst of 20 seeds (offset) | 6 mV | 3.84 | 3.17 | 4.46 | 3.46 | 3.75 | met |
+| Residual offset, worst of 20 seeds (offset) | 6 mV | 3.86 | 3.15 | 4.39 | 3.49 | 3.83 | met |
 | Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.737 | 1.288 | 0.538 | 0.954 | 0.978 | met |
+| Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.743 | 1.271 | 0.549 | 0.954 | 0.981 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Wake to first correct read, 250 MHz (system) | 40 cycles | 30 | 30 | 30 | 30 | 30 | met |
-| Read energy (energy) | 150 fJ | 263 | | | | | missed |
-| Power-down current of the periphery (powerdown) | 20 nA | | | 8.72 | | | met |
+| Read energy (energy) | 150 fJ | 241 | | | | | missed |
+| Power-down current of the periphery (powerdown) | 20 nA | | | 8.67 | | | met |
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
 
-The calibrated reads were made at splits of 29.75 to 30.32 mV. Full scale
-on the wrong side, fired about 10 mV into the split (7.7 to 19.4 mV), gave
-an error in every one of the 100 seeds, and both decks of each readcal run
-drew the same threshold shifts for the core's first and last transistor.
-The system bench read every cell at its SAE timing for a 30 mV split, with
-read splits of 30.2 to 32.5 mV at the cases' looser reltol, and CLR_N rose
-2.9 to 7.8 ns after PD fell. The logic rail took 14.8 fJ a read at tt.
+The calibrated reads were made at splits of 29.76 to 30.25 mV. Full scale on the
+wrong side, fired about 10 mV into the split (8.0 to 17.5 mV), gave an error in
+every one of the 100 seeds, and both decks of each readcal run drew the same
+threshold shifts for the core's first and last transistor. The system bench
+read every cell at its SAE timing for a 30 mV split, and CLR_N rose 2.9 to 7.5
+ns after PD fell. The logic rail took 14.8 fJ a read at tt.
 
 The core is drawn (doc/lucsac_core_layout.png, 567.8 um2) and passes DRC
 and LVS in signoff/lucsac_core.toml, which runs the offset bench on the
-extracted core. There the row misses, with a worst residual of 11.24 mV at
-ff_hot and one seed at ss_cold whose latch was still balanced at the
-decision time, because the drawn wiring loads each latch node with 14.5 fF
-(design notes 1.18). The column configuration therefore still simulates
-the schematic.
+extracted core. There the row misses, with a worst residual of 10.98 mV at ff_hot
+(8.19 tt, 5.35 ss_cold over 18 seeds, 5.78 sf_cold, 6.17 fs_hot), and two
+seeds at ss_cold whose latch was still balanced at the decision time
+(design notes 1.18 and 1.19). The column configuration therefore still
+simulates the schematic.
 
 The stretch rows are printed and gate nothing. The residual offset is above
 the 3 mV stretch in 23 of 100 seeds. At 500 MHz the system bench reads
 every cell at tt and ff_hot and reads wrong data at ss_cold, sf_cold and
-fs_hot.
+fs_hot, where the precharge is too short to undo the previous read (design
+notes 1.13).
 
 Other figures of the same run, for the datasheet to come:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Pre-trim offset sigma over 20 seeds, mV | 8.88 | 8.12 | 9.17 | 8.18 | 8.76 |
-| Trim step at code 1, mV | 3.45 to 4.21 | 2.60 to 3.06 | 3.04 to 3.89 | 2.65 to 3.18 | 3.41 to 4.12 |
-| Trim step over code 15, mV | 4.18 to 4.50 | 3.04 to 3.28 | 3.85 to 4.22 | 3.20 to 3.45 | 4.10 to 4.38 |
-| Read energy of that corner's read bench, fJ | 263 | 195 | 355 | 198 | 213 |
+| Pre-trim offset sigma over 20 seeds, mV | 9.12 | 8.33 | 9.18 | 8.32 | 9.12 |
+| Trim step at code 1, mV | 3.42 to 4.21 | 2.55 to 3.12 | 2.93 to 3.78 | 2.72 to 3.22 | 3.38 to 4.18 |
+| Trim step over code 15, mV | 4.12 to 4.61 | 3.04 to 3.34 | 3.79 to 4.16 | 3.13 to 3.49 | 4.09 to 4.54 |
+| Read energy of that corner's read bench, fJ | 241 | 175 | 327 | 179 | 194 |
 
 signoff/pending lists every row that is not met and every part that is not
 built yet, with its reason, and CI prints it. doc/design_notes.rst keeps
@@ -148,23 +153,21 @@ before every firing.
 
 Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
 The figures below are the range over the runs of section 2, in which both
-configurations shared the 8 cores, and the whole CI took 90 minutes.
+configurations shared the 8 cores, and the whole CI took 68 minutes.
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv, clear_ns | 377 to 584 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 68 to 114 s a seed |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors, wrong_split_mv | 99 to 163 s a seed |
-| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj, logic_energy_fj | 111 to 155 s |
-| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 18 s |
+| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv, clear_ns | 216 to 316 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 57 to 94 s a seed, 61 to 106 s on the extracted core |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors, wrong_split_mv | 72 to 101 s a seed |
+| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj, logic_energy_fj | 64 to 83 s |
+| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 11 s |
 
-Every bench misses the plan's CPU budgets (40 s an offset seed on the
-extracted core, 60 s a readcal seed, 300 s a system run), and the whole CI
-its 60 minutes, within the 120-minute limit. The calibration transient of
-the core takes about 27 s on its own, the system bench now runs a timing
-case, four more wake cycles and the logic's load stand-in, and the runs
-share the cores with the extracted core's offset seeds (signoff/pending,
-cpu_plan).
+The system bench meets the plan's 300 s at three of its five corners at
+250 MHz (302.6 s at ff_hot, 316.3 s at sf_cold), while the offset bench misses its 40 s a seed on the extracted
+core, the readcal bench its 60 s a seed, and the whole CI its 60 minutes,
+within the 120-minute limit. The calibration transient of the core takes
+about 25 to 31 s on its own (signoff/pending, cpu_plan).
 
 ## 6 Use
 
