@@ -44,9 +44,9 @@ on 2026-12-25. Sampled rows give the worst of seeds 1 to 20 at each corner.
 CI runs the same benches on every landing, and its log is the record. In
 that run the readcal bench printed no result for seed 19 at ss_cold, whose
 draw has no operating point, because its start from set states no longer
-reached the shared SAE passes (design notes 2.12). After the fix that seed
-read both cells without error, so its readcal figures cover 99 seeds plus
-that rerun.
+reached the shared SAE passes (design notes 2.12). The CI run on a clean clone of
+commit 10d1a4a, which has the fix, gave the same figures, read that seed
+without error, and passed in 78 minutes with both configurations open.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
