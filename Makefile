@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lucsac_bitcell lucsac_colpre lucsac_header lucsac_core lucsac_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lucsac.toml
-CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml
+CONFIGS  := signoff/lucsac.toml signoff/lucsac_core.toml signoff/lucsac_wake.toml
 
 .PHONY: all netlists rtl layout rules png run test pytest signoff crossings clean
 .DELETE_ON_ERROR:
@@ -129,8 +129,8 @@ run: all
 pytest:
 	python3 -m pytest -q tests
 
-# Both configurations run side by side, each with its own log, which is
-# printed once both are done. Either one failing fails the target.
+# The configurations run side by side, each with its own log, which is
+# printed once all are done. Any one failing fails the target.
 signoff: all
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
