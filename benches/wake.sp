@@ -82,9 +82,9 @@ set num_threads=1
 * reltol 1e-4 with ngspice's XSPICE trtol.
 set xtrtol=7
 
-* The first read of the sleep case starts at cycle 30, so the run ends
+* The first read of the sleep case starts at cycle 35, so the run ends
 * half a cycle before it, once the last firing has been sampled.
-let value = 29.5*tclk
+let value = 34.5*tclk
 set stop = $&value
 option reltol=1e-3
 tran 5p $stop 0 20p

@@ -591,12 +591,13 @@ nominal devices and the stand-in at 500 MHz gave the figures below.
 
 Two figures miss the plan. CLR_N rises 8.0 ns after PD falls at ss_cold,
 four cycles at 500 MHz, so the wake at 500 MHz and ss_cold takes the
-detector delay and 27 cycles, about 31, against the 30 of the plan; the hv
+detector delay and 32 cycles (27 before the search of 1.20), about 36,
+against the 30 of the plan; the hv
 devices of the NOR are slow at 0.95 V and the header's gate stage takes
 1.9 ns. The detector trips at about 0.58 V at ss_cold whatever its sizes,
 because the threshold of the sg13_hv NMOS pins it, although CLR_N still
 rises only once VVDDL is at 0.95 V or more. The system bench issues its
-first read 29 cycles after PD falls, so that the logic has finished at
+first read 34 cycles after PD falls (29 before 1.20), so that the logic has finished at
 every corner and clock, and wake_cycles prints the cycle count to the end
 of that read when it returns the written data. The figure is therefore an
 upper bound that the bench's fixed schedule sets.
@@ -823,6 +824,42 @@ its switch, which needs an nFET switch and a cure for the memory that
 such a switch gave in 1.8, or bits drawn as single multi-finger devices
 with a twin of their gate charge, which shortens the lines that the
 separate units need.
+
+1.20 Calibration decisions sampled before they arrived
+-----------------------------------------------------
+
+The logic took DOUT at the rising CLK edge after each firing. On the
+extracted core at ss_cold the tail fires about 0.9 ns after the CLK fall,
+behind PCS_N, the calibration delay chain, ISO and the ISO to SAE_I stages,
+and a firing needs 1.2 to 1.5 ns more to reach the logic's input. The wake
+bench (signoff sim wake at ss_cold, seeds 1 and 2, with the core extracted,
+on the working tree after commit c048fab) found 2 and 4 of the 15 decisions
+reaching the logic 0.05 to 0.38 ns after the edge meant to sample them, so
+the logic counted the firing before in their place. A scratch run of seed 2
+with probes on the core split that path as 0.38 ns from the CLK fall to
+PCS_N and the delay chain, 0.21 ns to ISO, 0.31 ns to SAE_I, 0.70 to 1.04
+ns of regeneration to the latch-node buffers, 0.27 to 0.39 ns through the
+set-reset latch and DOUT, and 0.1 ns through the logic's input buffer.
+
+Faster stages were tried first, on the extracted netlist of scratch runs of
+the same seed. SAE_I from ISO through two inverters saved 0.17 ns and kept
+every decision. A shorter delay chain saved 0.12 ns more but moved the
+calibrated code by two steps, which shows that the captured offset depends
+on how long ISO waits after the precharge, so the chain stays. Wider set-
+reset latch nFETs saved up to 0.07 ns. An output gate on ST, with or
+without a dummy gate on SC, changed the sign that the calibration found,
+because the buffers' load takes part in the latch's balance. None of these
+reaches a margin at the decisions nearest the flip point, whose
+regeneration has no upper bound, so the circuit was left as it was.
+
+The logic now takes DOUT on the next CLK fall, just before the next firing
+can move it, which gives each decision a full clock period. A decision is
+then counted one cycle late, so each group of the search takes four
+firings, the first of which still holds the previous code and is not
+counted. The calibration takes 20 cycles in place of 15, CAL_DONE rises at
+cycle 29 after CLR_N, and the benches issue the first read 34 cycles after
+PD falls. The logic testbench now moves DOUT 0.7 of a period after each CLK
+fall.
 
 2 Benches
 =========

@@ -332,9 +332,9 @@ it stands in this design.
        the revised wake, not 24.
      - fixed in the bench
      - The logic counts from CLR_N, and the system bench issues the first
-       read 29 cycles after PD falls. CLR_N takes 8.0 ns at ss_cold, so the
-       plan's 30 cycles at 500 MHz are missed by about one (design notes
-       1.16).
+       read 34 cycles after PD falls. CLR_N takes 8.0 ns at ss_cold, so the
+       plan's 30 cycles at 500 MHz are missed by about six (design notes
+       1.16 and 1.20).
      - system bench (clear_ns, wake_cycles); signoff/pending
    * - RP5
      - A PD pulse of about 1 ns dips VVDD without clearing the logic, and
@@ -344,3 +344,10 @@ it stands in this design.
        pulls it low within 0.70 ns at ss_cold. The logic bench with a
        one-cycle PD pulse is not built yet.
      - scratch header decks; signoff/pending
+   * - WS1
+     - Extracted core at ss_cold: decisions reached the logic up to
+       0.38 ns after their sampling edge.
+     - fixed in the logic
+     - The logic takes DOUT on the next CLK fall, and each group adds one
+       uncounted firing (design notes 1.20).
+     - wake bench (signoff/lucsac_wake.toml)

@@ -31,12 +31,14 @@ WARM_UP       = 2
 MAX_FIRINGS   = 1000
 MAX_PROBES    = 40        # firings of one flip
 
-# calibration at 250 MHz; the logic's wake wait is a burst of N_WAKE + 2 edges
+# calibration at 250 MHz; the logic's wake wait is a burst of N_WAKE + 2 edges,
+# and the search takes four firing cycles for each of its five groups
 TCLK          = 4e-9
+CAL_CYCLES    = 20
 WAKE_EDGES    = 10
 WAKE_PERIOD   = 0.5e-9
 TSTART        = WAKE_EDGES * WAKE_PERIOD + 0.5e-9
-CAL_STOP      = TSTART + FULL_SCALE * TCLK + TCLK / 4
+CAL_STOP      = TSTART + CAL_CYCLES * TCLK + TCLK / 4
 
 # Firings on pins get a longer evaluation than at 250 MHz, because a split
 # of 0.1 mV takes most of 2 ns to resolve at ss_cold. The precharge stays

@@ -5,10 +5,10 @@
 from dataclasses import dataclass, field
 
 # wake cycle of the first read; the logic needs 2 synchroniser, 8 wait and
-# 15 firing cycles after CLR_N rises, and CAL_DONE is high from the edge
+# 20 firing cycles after CLR_N rises, and CAL_DONE is high from the edge
 # that ends the last. CLR_N follows the release of PD by up to 8 ns, four
 # cycles at 500 MHz.
-FIRST_READ = 29
+FIRST_READ = 34
 
 ROWS = 16
 WRITE_CYCLES = ROWS

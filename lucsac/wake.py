@@ -14,8 +14,8 @@ from lucsac.system import read_parameters
 
 COLUMNS = ["clk", "dout_l", "sae_i", "cal", "cal_done"]
 
-# a sign bit and four magnitude bits, three firings each
-FIRINGS = 15
+# a sign bit and four magnitude bits, four firings each
+FIRINGS = 20
 
 # the tail fires as SAE_I passes this share of vdd
 FIRE_SHARE = 0.2
@@ -44,10 +44,10 @@ def firings(table, vdd):
 def decisions(table, tclk, vdd):
     """Margin and sampled state of every calibration firing.
 
-    The logic takes DOUT at the rising CLK edge that follows a firing. A
-    firing's decision is DOUT as it stands just before the next firing, or
-    one period after the edge for the last one, and its last change is the
-    last crossing of half vdd before then.
+    The logic takes DOUT at the falling CLK edge that starts the next
+    firing. A firing's decision is DOUT as it stands as the next firing
+    fires, or half a period after the edge for the last one, and its last
+    change is the last crossing of half vdd before then.
     """
     time = table["time"]
     fires = firings(table, vdd)
@@ -58,8 +58,9 @@ def decisions(table, tclk, vdd):
     changes = crossings(time, table["dout_l"], half)
     results = []
     for index, fire in enumerate(fires):
-        edge = crossing(time, table["clk"], half, "rise", after=fire)
-        end = fires[index + 1] if index + 1 < len(fires) else edge + tclk
+        rise = crossing(time, table["clk"], half, "rise", after=fire)
+        edge = crossing(time, table["clk"], half, "fall", after=rise)
+        end = fires[index + 1] if index + 1 < len(fires) else edge + tclk / 2
         if end > time[-1]:
             raise MeasureError(f"the run ends before firing {index} has settled")
         settled = value_at(time, table["dout_l"], end) > half

@@ -31,6 +31,7 @@ module lucsac_cal #(
     logic [2:0]           group_q,  group_d;
     logic [1:0]           firing_q, firing_d;
     logic [1:0]           ones_q,   ones_d;
+    logic                 dout_q;
     logic                 sign_q,   sign_d;
     logic                 cal_d,    done_d;
     logic [3:0]           code,     code_d;
@@ -53,7 +54,7 @@ module lucsac_cal #(
     assign awake    = awake_q[1];
     assign code     = TRIM_T | TRIM_C;
     assign tested   = 4'b1000 >> (group_q - 3'd1);
-    assign majority = ones_q[1] | (ones_q[0] & DOUT);
+    assign majority = ones_q[1] | (ones_q[0] & dout_q);
 
     // -----------------------------------------------------------------------
     // Wake wait and search
@@ -77,11 +78,14 @@ module lucsac_cal #(
                 wait_d = wait_q + 1'b1;
         end
 
-        // firings, three per group
+        // Firings, four per group. A decision is counted one cycle late, so
+        // the first firing after a code change still holds the old code and
+        // is not counted. The other three give the majority.
         if (CAL) begin
-            if (firing_q != 2'd2) begin
+            if (firing_q != 2'd3) begin
                 firing_d = firing_q + 2'd1;
-                ones_d   = ones_q + {1'b0, DOUT};
+                if (firing_q != 2'd0)
+                    ones_d = ones_q + {1'b0, dout_q};
             end else begin
                 firing_d = 2'd0;
                 ones_d   = 2'd0;
@@ -107,6 +111,16 @@ module lucsac_cal #(
     // -----------------------------------------------------------------------
     // Registers
     // -----------------------------------------------------------------------
+
+    // DOUT is taken on the falling edge, just before the next firing can
+    // move it. A firing near the flip point can take most of a period to
+    // reach DOUT at the slow corner, so the rising edge after it is too soon.
+    always_ff @(negedge clock or negedge clear_n) begin
+        if (!clear_n)
+            dout_q <= 1'b0;
+        else
+            dout_q <= DOUT;
+    end
 
     always_ff @(posedge clock or negedge clear_n) begin
         if (!clear_n) begin

@@ -12,8 +12,8 @@ module cal_wake_tb;
 
     // The first rising edge after PD falls or RST_N rises is cycle 0
     localparam int CAL_CYCLE   = 9;
-    localparam int DONE_CYCLE  = 24;
-    localparam int FIRINGS     = 15;
+    localparam int DONE_CYCLE  = 29;
+    localparam int FIRINGS     = 20;
     localparam int WAKE_LIMIT  = 40;
 
     // -----------------------------------------------------------------------
@@ -83,12 +83,11 @@ module cal_wake_tb;
         return (offset_steps - trim) > 0.0;
     endfunction
 
-    // DOUT settles 150 ps after CLK falls, so it never moves near the
-    // sampling edge and always reflects the code set at that edge.
-    always @(posedge CLK) begin
-        #(period / 2.0 + 0.15);
-        DOUT = PD ? 1'b0 : latch_decision();
-    end
+    // DOUT settles 0.7 of a period after CLK falls, after the next rising
+    // edge, as a firing near the flip point does at the slow corner. It
+    // reflects the code set at the edge before the firing.
+    always @(negedge CLK)
+        DOUT <= #(0.7 * period) (PD ? 1'b0 : latch_decision());
 
     always @(posedge PD)
         DOUT = 1'b0;

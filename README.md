@@ -129,6 +129,14 @@ firing starts from the same state however long the column has idled. A
 write turns the read legs off and pulls the bitline that stores 0 through
 the NMOS write leg.
 
+During calibration the column fires once a cycle, after each CLK fall,
+and the logic takes DOUT on the next CLK fall, just before the next firing
+can move it. At ss_cold a firing near the flip point reaches DOUT up to
+0.38 ns after the next rising edge, so the rising edge would be too early
+(design notes 1.20). A decision is therefore counted one cycle late, and
+the first firing after each code change, which still holds the old code,
+is not counted.
+
 The wake sequence follows CLR_N rising, which the header's detector holds
 low until PD has fallen and VVDDL is up, 2.8 to 8.0 ns after PD falls
 (design notes 1.16). The first rising CLK edge after CLR_N rises is cycle 0.
@@ -137,11 +145,11 @@ low until PD has fallen and VVDDL is up, 2.8 to 8.0 ns after PD falls
 |---|---|
 | 0, 1 | The release passes the two-flop synchroniser of the logic |
 | 2 to 8 | Wait, while VVDD and the bitlines recover |
-| 9 to 23 | 15 firings: sign, then bits 3 to 0, a majority of three each |
-| 24 | CAL falls, CAL_DONE rises |
-| 25 | First read |
+| 9 to 28 | 20 firings in five groups of four: sign, then bits 3 to 0, each the majority of its last three firings |
+| 29 | CAL falls, CAL_DONE rises |
+| 30 | First read |
 
-The system bench issues its first read 29 cycles after PD falls, which
+The system bench issues its first read 34 cycles after PD falls, which
 covers the detector's delay at every corner and clock.
 
 The column holds no feedback amplifier and no self-biased block, so no
@@ -180,7 +188,7 @@ means that every failure stands in signoff/pending.
 | Command | Does |
 |---|---|
 | `make run` | Builds everything and runs the system bench at tt, printing its figures |
-| `make test` | What CI runs: build with the core layout, pytest, the project's own layout rule check, then `signoff run` on signoff/lucsac.toml and signoff/lucsac_core.toml side by side |
+| `make test` | What CI runs: build with the core layout, pytest, the project's own layout rule check, then `signoff run` on signoff/lucsac.toml, signoff/lucsac_core.toml and signoff/lucsac_wake.toml side by side |
 | `make crossings` | Read, power-down and offset benches at the corners of signoff/crossings.toml (supply and temperature crossings, and the slow and fast MOS corners against the opposite resistor and capacitor corners); too long for CI |
 
 ## 7 Files
@@ -194,5 +202,5 @@ means that every failure stands in signoff/pending.
 | benches/ | ngspice testbenches; system_stimulus.sp and the .ic files are generated |
 | lucsac/ | Bench scripts and measurement code |
 | tests/ | pytest tests, logic testbench, planted faults |
-| signoff/ | Configurations of the column (kind models), of the core (kind analog) and of the crossings (make crossings only), locked limits, pending list |
+| signoff/ | Configurations of the column (kind models), of the core (kind analog), of the calibration decisions on the extracted core (kind models, limits of its own) and of the crossings (make crossings only), locked limits, pending list |
 | doc/ | Design review, design notes and a picture of the drawn core |
