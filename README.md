@@ -6,8 +6,8 @@ embedded processor, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and
 and one latch sense amplifier. On every release of power-down a calibration
 logic block fires the latch with both inputs equalized at the precharge level
 and sets a sign-magnitude trim by a successive-approximation search, so that
-the latch can fire on a 30 mV bitline split. This first cut is schematic
-only: every figure below comes from the schematic, and nothing is drawn yet.
+the latch can fire on a 30 mV bitline split. The sensing core is drawn and
+extracted, and the column figures below come from the schematic.
 
 ## 1 Block diagram
 
@@ -52,7 +52,7 @@ without error, and passed in 78 minutes with both configurations open.
 |---|---|---|---|---|---|---|---|
 | Residual offset, worst of 20 seeds (offset) | 6 mV | 3.86 | 3.15 | 4.39 | 3.49 | 3.83 | met |
 | Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, WL to DOUT at the 30 mV split (read) | 1.5 ns | 0.743 | 1.271 | 0.549 | 0.954 | 0.981 | met |
+| Read time, WL to DOUT at the 30 mV split, WL 150 ps or more after CLK falls (read) | 1.5 ns | 0.743 | 1.271 | 0.549 | 0.954 | 0.981 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Wake to first correct read, 250 MHz (system) | 40 cycles | 30 | 30 | 30 | 30 | 30 | met |
 | Read energy (energy) | 150 fJ | 241 | | | | | missed |
@@ -113,7 +113,7 @@ power-down.
 | COL<1:0> | in | VVDD | Column address, static through a cycle |
 | PD | in | VDDP | Power-down: headers off, VVDD, VVDDL and DOUT clamped low, logic cleared |
 | RST_N | in | VVDDL | Logic reset, combined with CLR_N |
-| DOUT | out | VVDD | Set-reset latch output |
+| DOUT | out | VVDD | Set-reset latch output into one sg13g2_buf_1 input, the load of the read time (a larger load lengthens it at ss_cold) |
 | CAL_DONE | out | VVDDL | Calibration finished; reads are valid from the next cycle; low in power-down |
 
 ## 4 Operation
@@ -121,13 +121,16 @@ power-down.
 While CLK is high the bitlines and sense lines are precharged and the read
 leg of the selected column is already on. After CLK falls the precharge
 turns off, the wordline rises, and SAE raises ISO, which isolates the latch
-nodes with the split on them. SAE_I fires the tail after ISO, through two
-inverters that keep the isolation gates off first (design notes 1.2), and
-the set-reset latch drives DOUT until the next read. Once SAE_I is low again
-the tail is precharged to VVDD and the latch nodes are equalized, so every
-firing starts from the same state however long the column has idled. A
-write turns the read legs off and pulls the bitline that stores 0 through
-the NMOS write leg.
+nodes with the split on them. The read time holds for a wordline that rises
+150 ps or more after CLK falls at the pins, behind equal drivers, as in the
+read bench. A wordline raised sooner fights the precharge, lengthens the
+read time and can fail the 1.5 ns limit at ss_cold. SAE_I fires the tail
+after ISO, through two inverters that keep the isolation gates off first
+(design notes 1.2), and the set-reset latch drives DOUT until the next read.
+Once SAE_I is low again the tail is precharged to VVDD and the latch nodes
+are equalized, so every firing starts from the same state however long the
+column has idled. A write turns the read legs off and pulls the bitline that
+stores 0 through the NMOS write leg.
 
 During calibration the column fires once a cycle, after each CLK fall,
 and the logic takes DOUT on the next CLK fall, just before the next firing
