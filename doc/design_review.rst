@@ -345,9 +345,9 @@ it stands in this design.
        one-cycle PD pulse is not built yet.
      - scratch header decks; signoff/pending
    * - WS1
-     - Extracted core at ss_cold: decisions reached the logic up to
-       0.38 ns after their sampling edge.
+     - Extracted core, ss_cold: decisions reached the logic up to 0.38 ns
+       after their sampling edge.
      - fixed in the logic
-     - The logic takes DOUT on the next CLK fall, and each group adds one
+     - DOUT is taken on the next CLK fall, and each group adds an
        uncounted firing (design notes 1.20).
-     - wake bench (signoff/lucsac_wake.toml)
+     - wake bench
