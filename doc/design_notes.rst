@@ -861,6 +861,14 @@ cycle 29 after CLR_N, and the benches issue the first read 34 cycles after
 PD falls. The logic testbench now moves DOUT 0.7 of a period after each CLK
 fall.
 
+In the CI run on a clean clone of commit 686daf8 the wake bench, with the
+core extracted and seeds 1 to 3, found no missed decision at any corner,
+and the least margin was 1.643 ns at ss_cold (2.684 tt, 3.021 ff_hot, 2.299
+sf_cold, 2.211 fs_hot). The system bench read back every cell at every
+corner at 250 MHz with a wake of 35 cycles, and the residual offset and the
+calibrated reads gave the worst figures of the CI run of commit 4480561,
+on the schematic and on the extracted core alike.
+
 2 Benches
 =========
 

@@ -38,15 +38,12 @@ extracted, and the column figures below come from the schematic.
 
 ## 2 Results
 
-Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff run` in CI on a clean clone of commit 4480561, started
-on 2026-12-25. Sampled rows give the worst of seeds 1 to 20 at each corner.
-CI runs the same benches on every landing, and its log is the record. In
-that run the readcal bench printed no result for seed 19 at ss_cold, whose
-draw has no operating point, because its start from set states no longer
-reached the shared SAE passes (design notes 2.12). The CI run on a clean clone of
-commit 10d1a4a, which has the fix, gave the same figures, read that seed
-without error, and passed in 78 minutes with both configurations open.
+Every figure below comes from the schematic, with estimated wire loads,
+except the wake rows, which run the column with the core extracted. All
+were made by `signoff run` in CI on a clean clone of commit 686daf8,
+started on 2026-12-26. Sampled rows give the worst of seeds 1 to 20 at
+each corner, and the wake rows the worst of seeds 1 to 3. CI runs the same
+benches on every landing, and its log is the record.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,11 +51,17 @@ without error, and passed in 78 minutes with both configurations open.
 | Read errors at the 30 mV split, calibrated codes (readcal) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Read time, WL to DOUT at the 30 mV split, WL 150 ps or more after CLK falls (read) | 1.5 ns | 0.743 | 1.271 | 0.549 | 0.954 | 0.981 | met |
 | Read errors after write, power-down and wake, 250 MHz (system) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Wake to first correct read, 250 MHz (system) | 40 cycles | 30 | 30 | 30 | 30 | 30 | met |
+| Wake to first correct read, 250 MHz (system) | 40 cycles | 35 | 35 | 35 | 35 | 35 | met |
+| Calibration decisions that the logic did not take, 250 MHz (wake) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Least time from a decision at the logic to its sampling edge, 250 MHz (wake) | 0.25 ns | 2.684 | 1.643 | 3.021 | 2.299 | 2.211 | met |
 | Read energy (energy) | 150 fJ | 241 | | | | | missed |
 | Power-down current of the periphery (powerdown) | 20 nA | | | 8.67 | | | met |
 | Model read time against transistors | 15 % | | | | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | | | | not built |
+
+The two wake rows are the project's own, in signoff/lucsac_wake.toml. The
+0.25 ns covers the setup time of the kit's sg13g2_dfrbp_1 at its slow
+Liberty corner.
 
 The calibrated reads were made at splits of 29.76 to 30.25 mV. Full scale on the
 wrong side, fired about 10 mV into the split (8.0 to 17.5 mV), gave an error in
@@ -162,23 +165,30 @@ before every firing.
 
 ## 5 Benches
 
-Each bench prints cpu_s, the CPU seconds of its ngspice runs on one thread.
-The figures below are the range over the runs of section 2, in which both
-configurations shared the 8 cores, and the whole CI took 68 minutes.
+Each bench prints cpu_s, the ngspice analysis time of its runs on one
+thread. The figures below are the range over the runs of section 2, in
+which three configurations shared the 8 cores, and the whole CI took
+125 minutes (7501 s). The times are about 1.5 to 2 times those of the
+earlier CI runs with two configurations, partly from the longer
+calibration and partly from the third configuration's runs on the same
+cores.
 
 | Bench | Form | Prints | CPU a run |
 |---|---|---|---|
-| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv, clear_ns | 216 to 316 s |
-| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 57 to 94 s a seed, 61 to 106 s on the extracted core |
-| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors, wrong_split_mv | 72 to 101 s a seed |
-| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj, logic_energy_fj | 64 to 83 s |
-| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 11 s |
+| system | deck with d_cosim, whole column, SAE timing case and two wakes | errors, wake_cycles, code, split_mv, clear_ns | 556 to 599 s (381 to 496 s at 500 MHz) |
+| wake | deck with d_cosim, whole column with the core extracted, wake up to the first read | missed, margin_ns | 538 to 629 s |
+| offset | command, core and control block with the logic, then code on pins | residual_mv, pre_offset_mv, code, lsb_mv, full_scale_mv | 100 to 161 s a seed, 107 to 181 s on the extracted core |
+| readcal | command, calibration as in offset, then reads of the whole column | errors, code, split_mv, wrong_side_errors, wrong_split_mv | 132 to 443 s a seed |
+| read, energy | deck, whole column, SAE retimed for the 30 mV split | read_time_ns, split_mv, read_energy_fj, logic_energy_fj | 111 to 141 s |
+| powerdown | deck, 2 us of power-down | periphery_na, bitline drift | 18 s |
 
-The system bench meets the plan's 300 s at three of its five corners at
-250 MHz (302.6 s at ff_hot, 316.3 s at sf_cold), while the offset bench misses its 40 s a seed on the extracted
-core, the readcal bench its 60 s a seed, and the whole CI its 60 minutes,
-within the 120-minute limit. The calibration transient of the core takes
-about 25 to 31 s on its own (signoff/pending, cpu_plan).
+The benches miss the plan's budgets of 300 s for the system bench, 40 s a
+seed for the offset bench on the extracted core and 60 s for the readcal
+bench, and the whole CI missed its 60 minutes and passed the 120-minute
+limit by 5 minutes. The column configuration now runs at the normal
+priority and the other two at a lower one, so that their runs fill the
+cores that its last system and fault runs leave idle. That order has not
+been timed in CI yet (signoff/pending, cpu_plan).
 
 ## 6 Use
 
