@@ -89,6 +89,21 @@ def crossing(t, v, level, edge="rise", after=0.0):
     raise MeasureError(f"no {edge} crossing of {level:g} after {after:g}")
 
 
+def crossings(time, values, level, edge="either"):
+    """Every crossing of a level in one direction or both, in time order."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+    time, values = _waveform(time, values)
+    above = values >= level
+    found = np.flatnonzero(above[:-1] != above[1:])
+    if edge == "rise":
+        found = found[above[found + 1]]
+    elif edge == "fall":
+        found = found[~above[found + 1]]
+    share = (level - values[found]) / (values[found + 1] - values[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
 def value_at(t, v, time):
     t, v = _waveform(t, v)
     if not t[0] <= time <= t[-1]:

@@ -6,11 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from lucsac import cpu, logic_failed
-from lucsac.measure import MeasureError, crossing, read_table, value_at
-from lucsac.system import read_parameters
+from lucsac.measure import MeasureError, crossing, crossings, read_table, value_at
+from lucsac.system import analysis_seconds, read_parameters
 
 COLUMNS = ["clk", "dout_l", "sae_i", "cal", "cal_done"]
 
@@ -19,19 +16,6 @@ FIRINGS = 20
 
 # the tail fires as SAE_I passes this share of vdd
 FIRE_SHARE = 0.2
-
-
-def crossings(time, values, level, edge="either"):
-    """Every crossing of a level in one direction or both, in time order."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    above = values >= level
-    found = np.flatnonzero(above[:-1] != above[1:])
-    if edge == "rise":
-        found = found[above[found + 1]]
-    elif edge == "fall":
-        found = found[~above[found + 1]]
-    share = (level - values[found]) / (values[found + 1] - values[found])
-    return time[found] + share * (time[found + 1] - time[found])
 
 
 def firings(table, vdd):
@@ -77,13 +61,7 @@ def main():
         tclk, vdd = read_parameters(run / "wake_params.txt")
         table = read_table(run / "wake.txt", COLUMNS)
         results = decisions(table, tclk, vdd)
-        log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else None
-        if log is None:
-            raise MeasureError(f"no log {run / 'run.log'}")
-        failure = logic_failed(log)
-        if failure:
-            raise MeasureError(f"the logic did not run: {failure}")
-        seconds = cpu.analysis_seconds(log)
+        seconds = analysis_seconds(run / "run.log")
         if value_at(table["time"], table["cal_done"], table["time"][-1]) < vdd / 2:
             raise MeasureError("CAL_DONE is still low at the end of the run")
     except MeasureError as error:

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from lucsac.measure import (MeasureError, crossing, level_bits, majority,
+from lucsac.measure import (MeasureError, crossing, crossings, level_bits, majority,
                             read_table, value_at, worst)
 
 VDD = 1.2
@@ -233,3 +233,13 @@ def test_majority(bits, expected):
 def test_majority_bad_input(bits):
     with pytest.raises(MeasureError):
         majority(bits)
+
+
+def test_crossings_lists_every_edge_in_order():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert list(crossings(t, v, 0.5)) == pytest.approx([0.5, 1.5, 2.5, 3.5])
+    assert list(crossings(t, v, 0.5, "rise")) == pytest.approx([0.5, 2.5])
+    assert list(crossings(t, v, 0.5, "fall")) == pytest.approx([1.5, 3.5])
+    with pytest.raises(ValueError):
+        crossings(t, v, 0.5, "up")
