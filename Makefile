@@ -130,15 +130,12 @@ pytest:
 	python3 -m pytest -q tests
 
 # The configurations run side by side, each with its own log, which is
-# printed once all are done. Any one failing fails the target. The column
-# configuration takes longest, so the others run at a lower priority and
-# fill the cores that its last runs leave idle.
+# printed once all are done. Any one failing fails the target.
 signoff: all
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
-	    priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
-	    nice -n $$priority signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -185,10 +185,7 @@ cores.
 The benches miss the plan's budgets of 300 s for the system bench, 40 s a
 seed for the offset bench on the extracted core and 60 s for the readcal
 bench, and the whole CI missed its 60 minutes and passed the 120-minute
-limit by 5 minutes. The column configuration now runs at the normal
-priority and the other two at a lower one, so that their runs fill the
-cores that its last system and fault runs leave idle. That order has not
-been timed in CI yet (signoff/pending, cpu_plan).
+limit by 5 minutes (signoff/pending, cpu_plan).
 
 ## 6 Use
 
